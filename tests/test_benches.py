@@ -1,0 +1,159 @@
+# Whole-macro bench measurements on a stand-in macro
+
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+import gen_benches as benches
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STAND_IN = os.path.join(ROOT, "tests", "cases", "benches", "stand_in_macro.sp")
+VDD = 1.2
+
+
+
+def dout_sources(bench, rise_ns, fall_ns, flips=()):
+    """PWL sources that play the expected read data with the given delays."""
+    levels = [[] for _ in range(benches.BITS)]
+    flips = set(flips)
+    for index, address, data, _ in bench.expected_reads():
+        for bit in range(benches.BITS):
+            value = (data >> bit) & 1
+            if (index, bit) in flips:
+                value ^= 1
+            levels[bit].append((benches.edge_ns(index), value))
+
+    lines = []
+    for bit in range(benches.BITS):
+        points = ["0", "0"]
+        level = 0
+        for edge, value in levels[bit]:
+            if value == level:
+                continue
+            start = edge + (rise_ns if value else fall_ns)
+            points += [f"{start:g}n", f"{VDD * level:g}", f"{start + 0.1:g}n", f"{VDD * value:g}"]
+            level = value
+        lines.append(f"VDOUT{bit} DOUT{bit} VSS pwl({' '.join(points)})")
+    return lines
+
+
+def run(bench, tmp_path, rise_ns=2.0, fall_ns=2.0, flips=(), supply_ohms="12k", array_ohms="1G"):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    with open(STAND_IN) as handle:
+        stand_in = handle.read()
+    stand_in = stand_in.replace("* DOUT sources", "\n".join(dout_sources(bench, rise_ns, fall_ns, flips)))
+    stand_in = stand_in.replace("{supply_ohms}", supply_ohms).replace("{array_ohms}", array_ohms)
+    (tmp_path / "stand_in.sp").write_text(stand_in)
+
+    deck = bench.deck()
+    for block in ("ctrl", "decoder", "array"):
+        deck = deck.replace(f".include $ROOT/cells/coorbit_{block}.sp\n", "")
+    # the stand-in has no cells to initialise
+    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(".ic "))
+    deck = deck.replace(".include $ROOT/cells/coorbit_macro.sp",
+                        f".param vdd={VDD} vret=0.7\n.include {tmp_path / 'stand_in.sp'}")
+    (tmp_path / "bench.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    output = result.stdout + result.stderr
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.MULTILINE):
+        figures[name] = float(value)
+    return result.returncode, figures, output
+
+
+def test_function_counts_no_error_on_right_data(tmp_path):
+    bench = benches.function_bench()
+    code, figures, output = run(bench, tmp_path)
+    assert code == 0, output
+    assert figures["errors"] == 0
+    assert figures["reads"] == len(bench.expected_reads()) == 23
+
+
+def test_function_counts_each_wrong_word_once(tmp_path):
+    bench = benches.function_bench()
+    first_read = bench.expected_reads()[0][0]
+    flips = [(first_read, 3), (first_read, 4), (first_read + 5, 0)]
+    code, figures, output = run(bench, tmp_path, flips=flips)
+    assert code == 0, output
+    assert figures["errors"] == 2
+    assert figures["bit_errors"] == 3
+
+
+def test_function_counts_data_lost_before_the_next_read(tmp_path):
+    # a DOUT that settles only after the next read's edge was never valid through the cycle
+    code, figures, output = run(benches.function_bench(), tmp_path, rise_ns=20.5, fall_ns=2.0)
+    assert code == 0, output
+    assert figures["errors"] > 0
+
+
+def test_access_takes_the_slower_edge(tmp_path):
+    code, figures, output = run(benches.access_bench(), tmp_path, rise_ns=2.5, fall_ns=3.1)
+    assert code == 0, output
+    assert figures["access_ns"] == pytest.approx(3.15, abs=0.06)
+    assert figures["access_rise_ns"] == pytest.approx(2.55, abs=0.06)
+    assert figures["access_fall_ns"] == pytest.approx(3.15, abs=0.06)
+
+
+def test_access_takes_the_slower_edge_other_order(tmp_path):
+    code, figures, output = run(benches.access_bench(), tmp_path, rise_ns=3.4, fall_ns=1.2)
+    assert code == 0, output
+    assert figures["access_ns"] == pytest.approx(3.45, abs=0.06)
+    assert figures["access_fall_ns"] == pytest.approx(1.25, abs=0.06)
+
+
+def test_access_fails_on_an_output_that_never_moves(tmp_path):
+    bench = benches.access_bench()
+    flips = [(index, 7) for index, _, data, _ in bench.expected_reads() if (data >> 7) & 1]
+    code, figures, output = run(bench, tmp_path, flips=flips)
+    assert code != 0 or figures.get("access_ns", 0) > 1e6 or "access_ns" not in figures
+
+
+def test_power_of_a_known_load(tmp_path):
+    # 12 kOhm across 1.2 V is 120 uW
+    code, figures, output = run(benches.power_bench(), tmp_path, supply_ohms="12k")
+    assert code == 0, output
+    assert figures["power_uw"] == pytest.approx(120.0, rel=0.01)
+
+
+def test_leakage_of_a_known_load(tmp_path):
+    # 2.734 MOhm across 0.7 V is 256 nA, 1 nA a bit
+    code, figures, output = run(benches.leakage_bench(), tmp_path, array_ohms="2.734meg")
+    assert code == 0, output
+    assert figures["leak_na_per_bit"] == pytest.approx(1.0, rel=0.01)
+    assert figures["vdda_ret"] == pytest.approx(0.7, abs=0.001)
+
+
+def test_retention_counts_a_changed_output(tmp_path):
+    bench = benches.retention_bench()
+    code, figures, output = run(bench, tmp_path)
+    assert code == 0, output
+    assert figures["errors"] == 0
+    assert figures["vdda_low"] == pytest.approx(0.7, abs=0.001)
+
+    last_before = [index for index, *_ in bench.expected_reads()][0]
+    code, figures, output = run(bench, tmp_path, flips=[(last_before, 2)])
+    assert code == 0, output
+    assert figures["held_errors"] > 0
+
+
+def test_a_read_before_any_write_is_refused():
+    bench = benches.Bench("broken", "broken", [benches.read(3)])
+    with pytest.raises(ValueError):
+        bench.expected_reads()
+
+
+def test_checkerboard_words():
+    assert benches.checkerboard_word(0) == 0x5555
+    assert benches.checkerboard_word(1) == 0xAAAA
+    assert benches.checkerboard_word(2, inverse=True) == 0xAAAA
+
+
+def test_function_writes_every_word_with_its_own_bit():
+    bench = benches.function_bench()
+    written = {cycle.address: cycle.data for cycle in bench.cycles[:benches.WORDS]}
+    assert written == {address: 1 << address for address in range(benches.WORDS)}

@@ -1,0 +1,76 @@
+# Coorbit
+
+Coorbit is a 16-word by 16-bit synchronous SRAM macro on IHP SG13G2, built from sg13_lv devices,
+for the sample buffer of a wearable ECG and motion chip. Its 11-transistor cell is written
+differentially through access devices whose tails are gated by the write bitlines, and it is read
+through a decoupled single-ended stack that the storage node only gates. A read therefore cannot
+disturb the cell, and read SNM equals hold SNM. A retention pin holds every wordline off and parks
+the write bitlines at ground, so the array supply can be lowered to 0.7 V while the data is kept.
+
+```
+ CLK A[3:0] WE RET                DIN[15:0]
+   |                                  |
+ +-v----------------+   DQ[15:0]  +---v-----------+ WBL/WBLB[15:0]
+ | coorbit_ctrl     |------------>| coorbit_wdrv  |---------------+
+ | input latches    |--WREN------>| (16 columns)  |               |
+ | access pulse     |             +---------------+               v
+ | enables          | AQ[3:0] RDEN WREN +------------------+ +-----------+
+ |                  |------------------>| coorbit_decoder  |>| coorbit_  |
+ |                  |                   | NAND-NOR, drivers| | array     |
+ |                  |--PRE_B--+         +------------------+ | 16 x 16   |
+ |                  |--LAT-+  |   RWL[15:0] WWL[15:0] ------>| 11T cells |
+ +------------------+      |  v                              +-----------+
+                           | coorbit_precharge (16) --- RBL[15:0] ---|
+                           v                                         |
+                     coorbit_sense (16) <-------- RBL[15:0] ---------+
+                           |
+                       DOUT[15:0]
+```
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads, from the run named in the
+last column; the array is not drawn yet. Rows marked pending are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Using the macro
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | The rising edge starts a self-timed access of about 3 ns (4 ns at ss). The high time must exceed it. |
+| A[3:0] | input | Word address, captured at the rising edge. |
+| DIN[15:0] | input | Write data, captured at the rising edge. |
+| WE | input | 1 writes, 0 reads, captured at the rising edge. |
+| RET | input | 1 holds every wordline low and both write bitlines of every column at VSS, whatever CLK does. Change it only while CLK is low. |
+| DOUT[15:0] | output | Read data for a 20 fF load. Valid t_acc after the rising edge of a read and held until the next read. A bit that stays 1 may pulse low before t_acc. |
+| VDD | supply | Periphery, 1.08 to 1.32 V. |
+| VDDA | supply | Array, equal to VDD in operation and 0.7 V in retention. |
+| VSS | ground | |
+
+Change the inputs at the falling edge of CLK. For retention, raise RET while CLK is low, lower
+VDDA no earlier than one cycle later, and release RET at least 100 ns after VDDA is back at VDD.
+The datasheet (`doc/datasheet.rst`) gives the circuits, the budgets and the bench run times.
+
+## Building and testing
+
+The project needs `signoff`, the sign-off tool, installed on the machine, with ngspice and the
+IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. Until
+every item of `signoff/pending` is closed, `signoff run` ends in SIGNOFF OPEN.
+
+| Command | What it does |
+|---|---|
+| `make test` | Unit tests, the netlist generators, `signoff run` on every configuration in `signoff/`, and the list of open items. This is the CI command. |
+| `make macro` | Runs the whole macro at the typical corner and plots CLK, RWL0, RBL0, LAT and DOUT0 to `doc/function_tt.png`. |
+| `signoff sim signoff/coorbit.toml BENCH --corner tt` | Runs one bench at one corner while designing. |
+
+The Python parts need pytest, NumPy and Matplotlib from PyPI, which `.ci/run` installs.
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One hand-written subcircuit a file. `coorbit_array.sp` and `coorbit_macro.sp` are typed out by `cells/gen_netlists.py`. |
+| `benches/` | ngspice benches. The whole-macro benches are typed out by `benches/gen_benches.py`; the cell benches and `benches/blocks/` are hand-written. |
+| `coorbit/` | The butterfly SNM measurement and the datasheet plot. |
+| `signoff/` | The configuration, the locked limits and the open items. |
+| `tests/` | Unit tests, with their inputs in `tests/cases/`. |
+| `doc/` | Datasheet, design review and design notes. |
