@@ -26,7 +26,7 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-test: netlists unit signoff
+test: unit netlists signoff
 	@echo "make: open items in signoff/pending"
 	@cat signoff/pending
 

@@ -11,6 +11,10 @@ FIRST_EDGE_NS = 20.0
 EDGE_NS = 0.2
 SOURCE_OHMS = "1k"
 LOAD = "20f"
+
+# Wiring to each input pin. Without it a pin node behind 1 kOhm has a time constant of a few
+# picoseconds, and the transient stopped with "timestep too small" on such a node.
+PIN_WIRE = "10f"
 SAMPLE_BEFORE_EDGE_NS = 0.3
 
 # keeps sampled values out of the printed figures
@@ -98,11 +102,12 @@ class Bench:
                 history[pin].append((setup, levels[pin]))
             previous = levels
 
-        lines = ["* inputs, 1 kOhm source impedance, changing at the falling edge"]
+        lines = ["* inputs, 1 kOhm source impedance and pin wiring, changing at the falling edge"]
         for pin in pins:
             node = pin.lower()
             lines.append(f"V{pin} {node}_src 0 {pwl(history[pin])}")
             lines.append(f"R{pin} {node}_src {node} {SOURCE_OHMS}")
+            lines.append(f"CPIN{pin} {node} 0 {PIN_WIRE}")
         return lines
 
     def expected_reads(self):
@@ -138,11 +143,12 @@ class Bench:
                  "VVDD vdd 0 {vdd}",
                  f"VVDDA vdda 0 {self.vdda}",
                  "",
-                 "* clock, 50 MHz, 1 kOhm source impedance",
+                 "* clock, 50 MHz, 1 kOhm source impedance and pin wiring",
                  (f"VCLK clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - EDGE_NS / 2:g}n {EDGE_NS:g}n "
                   f"{EDGE_NS:g}n {PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)"
                   if self.clock else "VCLK clk_src 0 0"),
                  f"RCLK clk_src clk {SOURCE_OHMS}",
+                 f"CPINCLK clk 0 {PIN_WIRE}",
                  ""]
         lines += self.input_sources()
         pins = ("clk a0 a1 a2 a3 we ret " + " ".join(f"din{bit}" for bit in range(BITS)) + " "
@@ -169,6 +175,8 @@ class Bench:
             lines.append("let wrong = 0")
             for bit in range(BITS):
                 expected = (data >> bit) & 1
+                # a sample that is never taken keeps half the supply, which counts as wrong
+                lines.append(f"let s{bit} = vhalf")
                 lines.append(f"meas tran s{bit} find v(dout{bit}) at={sample:g}n {QUIET}")
                 test = f"s{bit} lt vhigh" if expected else f"s{bit} gt vlow"
                 lines.append(f"let wrong = wrong + ({test})")
@@ -299,6 +307,7 @@ def retention_bench():
         for bit in range(BITS):
             expected = (held >> bit) & 1
             test = f"s{bit} lt vhigh" if expected else f"s{bit} gt vlow"
+            lines.append(f"let s{bit} = vhalf")
             lines.append(f"meas tran s{bit} find v(dout{bit}) at={sample:g}n {QUIET}")
             lines.append(f"let held_errors = held_errors + ({test})")
     lines += [f"meas tran vdda_low find v(vdda) at={(low + rise) / 2:g}n",

@@ -3,7 +3,7 @@
 .subckt coorbit_cell WWL RWL WBL WBLB RBL VDDA VSS
 
 * cross-coupled pair
-XMPL Q QB VDDA VDDA sg13_lv_pmos w=0.15u l=0.30u   $ long pull-up leaks less and loses the write fight
+XMPL Q QB VDDA VDDA sg13_lv_pmos w=0.15u l=0.30u   $ long pull-up eases the write and leaks less; 0.20 um left 8.5 mV of write-ability margin
 XMPR QB Q VDDA VDDA sg13_lv_pmos w=0.15u l=0.30u   $ same as MPL, the pair stays symmetric
 XMNL Q QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u     $ 2x access width; L=0.13 leaks least at ff, 70 C
 XMNR QB Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u     $ same as MNL
@@ -11,7 +11,7 @@ XMNR QB Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u     $ same as MNL
 * write path, bitline-gated tails
 XMAL Q WWL XL VSS sg13_lv_nmos w=0.15u l=0.13u     $ minimum, the tail in series sets the write strength
 XMAR QB WWL XR VSS sg13_lv_nmos w=0.15u l=0.13u    $ same as MAL
-XMTL XL WBLB VSS VSS sg13_lv_nmos w=0.30u l=0.13u  $ widest of the sweep, as 0.15 um missed 930 mV write-ability at sf, 0 C
+XMTL XL WBLB VSS VSS sg13_lv_nmos w=0.30u l=0.13u  $ top of the planned range; 0.15 um missed the 930 mV write-ability limit at sf, 0 C
 XMTR XR WBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u   $ same as MTL
 
 * decoupled read stack

@@ -21,3 +21,101 @@ Latch input after the skewed inverter
 A transmission gate fed from the skewed inverter left its weak four-device pull-down to discharge
 the latch node when LAT opened on a 0 after a 1, which made 0 reads slow. The latch input is a
 clocked inverter instead, so the skewed inverter drives only gates.
+
+Write-ability with minimum tails
+--------------------------------
+
+With 0.15 um tails the worst of 400 samples needed its high-side write bitline at 987.6 mV to
+flip (sf, 0 C), so 14 samples missed the 930 mV limit. The pull-up fights the access device and
+the tail in series, and the tail's gate sets the strength. A 0.20 um tail was worse than 0.15 um
+(893 against 875 mV nominal at ss), which points at the narrow-width threshold of the models, and
+wider access devices barely helped. The tails are 0.30 um, the top of the planned range. That
+still left only 8.5 mV of margin, so the pull-ups were lengthened from 0.20 to 0.30 um. The worst
+sample is now 846.7 mV, hold SNM barely moved and leakage fell (``write_ability`` and
+``hold_snm`` with 100 samples, ``leakage`` at ff).
+
+Write margin and write-ability measure the same balance
+-------------------------------------------------------
+
+The plan expected a write margin near 350 mV at ss, set by the threshold of the low-side tail. The
+simulation gives about 680 mV for the worst sample and about 850 mV nominal, close to the
+write-ability figure, because both measure the pull-up against the access device and tail in
+series, one side each. The specification's 150 mV limit is met by a wide margin and says little
+about write strength, so write-ability is the figure that limits the cell.
+
+Transient write benches
+-----------------------
+
+The first write benches ramped a bitline slowly over 1 us. About one sample in a thousand
+stopped with "timestep too small" on the storage node at the flip, which voids the run, and
+solver options only moved the failure to other samples. The benches now bisect the bitline
+level in 12 static steps, each a DC sweep of Q held by a source, and call the cell written when
+it has no equilibrium with Q at or below half the supply. The two methods agree within 2.3 mV.
+
+Both tails on
+-------------
+
+With WWL, WBL and WBLB all high, Q and QB both settle near 0.13 V at tt. A test of Q against QB
+would count that tie as a write, so the write benches require Q above half the supply.
+
+DIN latches opened in read cycles
+---------------------------------
+
+With their enable gated by the latched WE, the DIN latches opened for a few gate delays at the
+falling edge between a write and a read, and DQ took the new DIN (16 hold errors in the control
+bench). The enable now uses the WE pin and also waits for the access timer to reset, so the
+latches open 0.66 ns after CLK falls at tt. WE may therefore arrive up to about that much after
+the falling edge.
+
+End-of-access order
+-------------------
+
+Three sizing slips broke the order of the enables. PRE_B rose 14 ps after RDEN once the RDEN
+driver was enlarged, and was given the same pre-driver. The precharge restarted only 38 to 50 ps
+after RWL fell, because every falling path had been sized for the rising edge. The RDEN
+pre-driver, the decoder's RDEN PMOS and the RWL pull-down were widened, and the PRE_B delay grew
+from four to eight inverters. CLK to RDEN then reached 0.468 ns at ss against 0.5 ns, and the ACC
+gate, the CKB inverter and the RDEN pre-driver were widened to bring it to 0.394 ns
+(``ctrl_block`` and ``decoder_block`` at tt and ss).
+
+Access pulse width
+------------------
+
+The first access timer gave a 2.12 ns pulse at tt. Lengthening the timer NMOS from 5 to 7 um gave
+3.2 ns at tt and 4.0 ns at ss.
+
+Comment against a parameter
+---------------------------
+
+A ``$`` comment written against the last parameter of a device line, with no space, made the
+netlist reader lose the subcircuit. Every ``$`` now has a space before it.
+
+Cells flipping in the whole-macro run
+-------------------------------------
+
+With ngspice's default relative tolerance (1e-3), a cell of word 15 flipped during a quiet
+0.4 ns step while word 10 of the same column was written, with its wordline off. The flip
+vanished with a 1e-4 tolerance or with a smaller time step, so it is a solver artefact, not the
+circuit. Every run uses Gear integration with a 1e-4 tolerance. KLU is used as the matrix solver
+to win back part of the time, since no bench uses a noise analysis.
+
+Stalled transients on the input pins
+------------------------------------
+
+In the first whole run of every corner, three macro transients stopped with "timestep too small"
+(checkerboard at tt and fs, retention at tt), each on an input pin node such as ``clk`` or
+``ret`` and each during an access pulse. Behind 1 kOhm, a pin node loaded only by one gate has a
+time constant of a few picoseconds. The benches now give every input pin 10 fF of wiring, which a
+routed pin has anyway, and the retention run at tt that had stopped at 202 ns ran through. Without
+KLU the same run stopped 20 ns later, so the matrix solver was not the cause. A failed sample in
+the macro benches now counts as a wrong bit, because ngspice keeps the old value of a measure
+that fails.
+
+Whole-macro run time
+--------------------
+
+The first access bench took about 7 minutes for 242 ns, because its 100 ps maximum step forced
+2,400 points. About 70% of the time is device evaluation of the 3,913 PSP transistors, about
+20 ms per Newton iteration. With a 1 ns output step and KLU the same bench takes under 5 minutes.
+The checkerboard, at 64 cycles, still takes 26 to 28 minutes a corner with eight runs sharing the
+machine, because no tolerance looser than 1e-4 is safe (see above).

@@ -91,6 +91,14 @@ def test_function_counts_data_lost_before_the_next_read(tmp_path):
     assert figures["errors"] > 0
 
 
+def test_function_counts_reads_after_an_aborted_run(tmp_path):
+    # a transient that stops early leaves the later samples untaken, and they must count as wrong
+    bench = benches.function_bench()
+    bench.stop_ns = benches.edge_ns(24)
+    code, figures, output = run(bench, tmp_path)
+    assert figures["errors"] >= 15
+
+
 def test_access_takes_the_slower_edge(tmp_path):
     code, figures, output = run(benches.access_bench(), tmp_path, rise_ns=2.5, fall_ns=3.1)
     assert code == 0, output
