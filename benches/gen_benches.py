@@ -12,8 +12,7 @@ EDGE_NS = 0.2
 SOURCE_OHMS = "1k"
 LOAD = "20f"
 
-# Wiring to each input pin. Without it a pin node behind 1 kOhm has a time constant of a few
-# picoseconds, and the transient stopped with "timestep too small" on such a node.
+# wiring to each input pin, as a routed pin has
 PIN_WIRE = "10f"
 SAMPLE_BEFORE_EDGE_NS = 0.3
 

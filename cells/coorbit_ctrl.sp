@@ -50,12 +50,13 @@ XLDIN15 DIN15 DEN DENB DQ15 VDD VSS coorbit_latch
 * access timer
 * TX is reset high while CLK is low and runs down through MNR after the rising edge. ACC ends
 * when TXB rises, about 3.2 ns after the edge at tt and 4.0 ns at ss, so a clock held
-* high still ends the access.
+* high still ends the access. The timer has no snap device on TX. With one, whole-macro
+* transients stopped with "timestep too small" 2 to 3.2 ns after a rising edge, as TX
+* crossed the trip point of TXB.
 XMPR TX CK VDD VDD sg13_lv_pmos w=0.30u l=0.13u         $ resets TX early in the low phase
 XMNS TM CK VSS VSS sg13_lv_nmos w=0.30u l=0.13u         $ switch, strong against MNR
 XMNR TX VDD TM VSS sg13_lv_nmos w=0.15u l=7.00u        $ long channel sets the discharge current
 XMCX VSS TX VSS VSS sg13_lv_nmos w=0.60u l=0.60u        $ gate capacitance sets the pulse width with MNR
-XMNF TX TXB TM VSS sg13_lv_nmos w=0.15u l=0.13u         $ snaps TX low once TXB starts to rise
 XMPX TXB TX VDD VDD sg13_lv_pmos w=0.30u l=0.13u        $ strong against MNX for a high trip point
 XMNX TXB TX VSS VSS sg13_lv_nmos w=0.15u l=0.50u        $ long, limits the crowbar current of the slow ramp
 

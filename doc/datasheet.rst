@@ -11,7 +11,7 @@ Operation
 
 The input latches are transparent while CLK is low and close at the rising edge, so the address
 is decoded during the low phase. The rising edge starts ACC, a self-timed access pulse made by a
-long-channel NMOS discharging a MOS gate capacitor (3.2 ns at tt, 4.0 ns at ss). RDEN and WREN
+long-channel NMOS discharging a MOS gate capacitor (3.21 ns at tt, 3.99 ns at ss). RDEN and WREN
 are ACC gated by the captured WE and by RET, and RET forces every enable low whatever CLK does.
 
 A read releases the precharge (PRE_B rises), then raises the selected RWL. Each column whose cell
@@ -27,8 +27,8 @@ WREN both write bitlines are at VSS, so in retention every write path is an off 
 
 .. figure:: function_tt.png
 
-   Read of word 0 (bit 0 set) and then word 1, tt, 1.2 V, 27 C, schematic, from
-   ``make macro``. DOUT0 pulses low while LAT opens on the precharged bitline and returns high
+   Read of word 0 (bit 0 set) and then word 1, tt, 1.2 V, 27 C, schematic, from the
+   ``function`` bench in the whole ``signoff run``; ``make macro`` makes it again. DOUT0 pulses low while LAT opens on the precharged bitline and returns high
    once RBL0 has discharged.
 
 Bitcell
@@ -71,7 +71,7 @@ Periphery
      - Transistors
      - Circuit
    * - ``coorbit_ctrl``
-     - 289
+     - 288
      - Clock pair, 21 ``coorbit_latch`` input latches (the DIN latches open only before writes),
        the access timer, and the LAT, RDEN, PRE_B and WREN enables.
    * - ``coorbit_decoder``
@@ -89,7 +89,7 @@ Periphery
      - A 1.0 um PMOS over four stacked minimum NMOS, which switches 0.47 to 0.48 V below VDD at
        every corner, then a clocked-inverter latch and a driver for 20 fF.
 
-The macro holds 3,913 transistors, 2,816 of them in the array. The array netlist carries 8 fF of
+The macro holds 3,912 transistors, 2,816 of them in the array. The array netlist carries 8 fF of
 estimated wire on each RBL, WBL and WBLB and 6 fF on each RWL and WWL.
 
 Block timing
@@ -104,8 +104,8 @@ Block timing
      - Budget at ss
      - Bench
    * - ACC pulse width
-     - 3.19 ns
-     - 4.04 ns
+     - 3.21 ns
+     - 3.99 ns
      - under 5 ns
      - ``ctrl_block``
    * - CLK to RDEN
@@ -119,8 +119,8 @@ Block timing
      - more than 0
      - ``ctrl_block``
    * - Gap from RDEN fall to PRE_B fall
-     - 507 ps
-     - 845 ps
+     - 506 ps
+     - 844 ps
      - more than 0
      - ``ctrl_block``
    * - RDEN to RWL at 50%
@@ -134,22 +134,24 @@ Block timing
      - 1.2 ns
      - ``column_block``
    * - Precharge recovery to 99% of VDD
-     - 0.53 ns
+     - 0.52 ns
      - 0.77 ns
      - within the idle time
      - ``column_block``
 
-The ss column of ``ctrl_block`` and ``decoder_block`` comes from runs made before the latches and
-wordline drivers were split into their own subcircuits. The same benches at tt give the same
-figures after the split, within 10 ps.
+Each figure comes from ``signoff sim signoff/coorbit.toml BENCH --corner tt`` (or ``ss``) on the
+current netlists. The block benches drive their inputs from sources through 1 kOhm, with
+capacitors for the loads of the other 15 columns or rows.
 
 Simulation time
 ---------------
 
-Every run uses one ngspice thread, Gear integration with a relative tolerance of 1e-4, and KLU.
+Every run uses one ngspice thread, Gear integration with a relative tolerance of 1e-4 and an
+absolute voltage tolerance of 10 uV, and KLU.
 
-The times below are wall-clock seconds of single runs in the first whole ``signoff run`` of every
-corner, with eight runs sharing eight cores. Runs that stopped early there are left out.
+The times below are wall-clock seconds of single runs in the whole ``signoff run`` of every corner
+that gave the README's figures, with eight runs sharing eight cores. No separate 8-cycle run at
+ss was made, so the cost of a cycle comes from the 11-cycle ``access`` bench at ss.
 
 .. list-table::
    :header-rows: 1
@@ -162,44 +164,43 @@ corner, with eight runs sharing eight cores. Runs that stopped early there are l
    * - ``checkerboard``
      - 64
      - 5
-     - 1,573 to 1,705 (ss, sf, ff)
-     - about 135
+     - 1,436 to 1,534
+     - 123
    * - ``power``
      - 49
      - 1
-     - 1,312
-     - 22
+     - 1,077
+     - 18
    * - ``function``
      - 46
      - 1
-     - 1,252
-     - 21
+     - 1,055
+     - 18
    * - ``retention``
      - 23
      - 5
-     - 462 to 589
-     - about 45
+     - 391 to 425
+     - 34
    * - ``access``
      - 11
      - 2
-     - 275 and 288 (ss)
+     - 274 and 288 (ss)
      - 9
    * - ``leakage``
      - no clock
      - 1
-     - 81
+     - 85
      - 1.4
    * - ``read_snm`` and ``hold_snm``
      - DC
      - 1,005
-     - about 0.35
+     - about 0.4
      - 6
    * - ``write_margin`` and ``write_ability``
      - DC
      - 800
-     - about 1.1
-     - 14
+     - about 1
+     - 13
 
-The whole-macro transient costs about 0.42 core-minutes a cycle at ss (``access``, 11 cycles), and
-the checkerboard, at 64 cycles, is the longest run. The spec check of that whole run took
-1,874 seconds.
+The whole-macro transient costs about 0.43 core-minutes a cycle at ss (``access``, 11 cycles),
+and the checkerboard is the longest run. The spec check of that whole run took 1,855 seconds.

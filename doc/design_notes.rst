@@ -103,19 +103,30 @@ Stalled transients on the input pins
 ------------------------------------
 
 In the first whole run of every corner, three macro transients stopped with "timestep too small"
-(checkerboard at tt and fs, retention at tt), each on an input pin node such as ``clk`` or
-``ret`` and each during an access pulse. Behind 1 kOhm, a pin node loaded only by one gate has a
-time constant of a few picoseconds. The benches now give every input pin 10 fF of wiring, which a
-routed pin has anyway, and the retention run at tt that had stopped at 202 ns ran through. Without
-KLU the same run stopped 20 ns later, so the matrix solver was not the cause. A failed sample in
-the macro benches now counts as a wrong bit, because ngspice keeps the old value of a measure
-that fails.
+(checkerboard at tt and fs, retention at tt), each on an input pin node (``clk`` or ``ret``) and
+each during an access pulse. The stop repeats exactly from the same deck, but a shorter run of
+the same deck takes other steps and passes, so each trial below ran the full deck.
+
+Giving every input pin 10 fF of wiring moved the checkerboard stop at fs to 63 ns. A higher
+iteration limit (``itl4=100``) stopped at the same point, and ``rshunt=1e12`` moved the stop to
+183 ns. An absolute voltage tolerance of 10 uV (``vntol=1e-5``) ran past it. The Newton
+iterations on a pin node that sits near 0 V behind 1 kOhm do not settle to the default 1 uV, and
+10 uV is still far below any margin that a bench measures. That alone did not hold, because the
+next whole run stopped the function bench at 762.5 ns on ``din0``.
+
+Every stop had fallen 2 to 3.2 ns after a rising edge, which is where the access timer's TX
+crosses the trip point of TXB, and where a snap device (gate TXB, pulling TX down) closed a
+positive feedback loop. The snap device was removed. The access pulse moved by less than 20 ps
+(3.21 ns at tt, 3.99 ns at ss, ``ctrl_block``), the control block's power did not change, and the
+next whole run of every corner finished every macro transient. The ``vntol=1e-5`` setting and the
+pin wiring stay, since a routed pin has that wiring. A failed sample in the macro benches
+now counts as a wrong bit, because ngspice keeps the old value of a measure that fails.
 
 Whole-macro run time
 --------------------
 
 The first access bench took about 7 minutes for 242 ns, because its 100 ps maximum step forced
-2,400 points. About 70% of the time is device evaluation of the 3,913 PSP transistors, about
+2,400 points. About 70% of the time is device evaluation of the 3,912 PSP transistors, about
 20 ms per Newton iteration. With a 1 ns output step and KLU the same bench takes under 5 minutes.
-The checkerboard, at 64 cycles, still takes 26 to 28 minutes a corner with eight runs sharing the
+The checkerboard, at 64 cycles, still takes 24 to 26 minutes a corner with eight runs sharing the
 machine, because no tolerance looser than 1e-4 is safe (see above).

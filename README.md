@@ -32,7 +32,30 @@ the write bitlines at ground, so the array supply can be lowered to 0.7 V while 
 Every figure below comes from the schematic with estimated wire loads, from the run named in the
 last column; the array is not drawn yet. Rows marked pending are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Typical (tt) | Worst at the row's corners | Status |
+|---|---|---|---|---|
+| Function, words read back wrong (whole macro) | 0 | 0 | 0 (tt only) | met |
+| Checkerboard and inverse, bits read back wrong, 50 MHz | 0 | 0 | 0 (all five corners) | met |
+| Read access, clock to DOUT, 20 fF | at most 6 ns | 1.20 ns (1.08 V, 0 C) | 1.52 ns (ss, 1.08 V, 0 C) | met |
+| Read access, stretch | at most 4 ns | 1.20 ns (1.08 V, 0 C) | 1.52 ns (ss, 1.08 V, 0 C) | met (stretch) |
+| Read SNM at 1.08 V, worst of 100 samples | at least 120 mV | 441.6 mV (nominal) | 360.6 mV (ff) | met |
+| Hold SNM at 1.08 V, nominal devices (project row) | at least 120 mV | 441.6 mV | 395.0 mV (ff) | met |
+| Hold SNM at 0.7 V in retention, worst of 100 samples | at least 50 mV | 305.3 mV (nominal) | 250.8 mV (fs) | met |
+| Write margin at 1.08 V, worst of 100 samples | at least 150 mV | 719.8 mV (nominal) | 679.2 mV (ss, 70 C) | met |
+| Write margin at sf, worst of 100 samples (project row) | at least 150 mV | | 679.7 mV (sf, 70 C) | met |
+| Write-ability at 1.08 V, worst of 100 samples (project row) | at most 930 mV | 714.0 mV (nominal) | 846.7 mV (ss, 0 C) | met |
+| Standby leakage per bit at 0.7 V | at most 1 nA | 0.015 nA (70 C) | 0.374 nA (ff, 70 C) | met |
+| Average power, reads and writes alternating, 50 MHz | at most 60 uW | 49.3 uW | 49.3 uW (tt only) | met |
+| Retention with the clock running, errors (project row) | 0 | 0 | 0 (all five corners) | met |
+| Model read access against the transistors | within 15% | | | pending, model not built |
+| Retention bit-failure probability, stretch | below 1e-6 | | | pending, model not built |
+| March C- bench, reset test, setup and hold slack, routing | | | | pending, controller not built |
+
+The worst figures come from `signoff run signoff/coorbit.toml`, the whole run of every corner
+(SIGNOFF OPEN, every failing item pending). The typical figures come from
+`signoff sim signoff/coorbit.toml BENCH --corner tt`, at the row's supply and with `--samples 0`
+for the cell benches. Read SNM equals hold SNM at the same supply, because the read stack never
+touches the storage node.
 
 ## Using the macro
 
