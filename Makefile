@@ -1,32 +1,43 @@
 # Coorbit build and tests
 
 PYTHON ?= python3
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists macro test unit signoff clean
+.PHONY: all netlists layout macro sweeps test unit signoff clean
 
-all: netlists
+all: netlists layout
 
 # generate the regular netlists and the whole-macro benches
 netlists:
 	$(PYTHON) cells/gen_netlists.py
 	$(PYTHON) benches/gen_benches.py
 
+# draw the cell and the 16 x 16 array into build/gds
+layout:
+	$(KLAYOUT) -zz -r layout/coorbit_array.py
+
 # run the macro at the typical corner and plot its waveforms
 macro: netlists
 	signoff sim signoff/coorbit.toml function --corner tt
 	$(PYTHON) -m coorbit.plot build/signoff/coorbit.sim.function/spec/function/tt/waves.txt doc/function_tt.png
 
+# cell sizing sweeps against supply, outside CI
+sweeps:
+	$(PYTHON) -m coorbit.sweeps
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-test: unit netlists signoff
+test: unit signoff
 	@echo "make: open items in signoff/pending"
 	@cat signoff/pending
 

@@ -3,6 +3,10 @@
 
 import argparse
 import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells"))
+import gen_netlists  # noqa: E402
 
 WORDS = 16
 BITS = 16
@@ -87,8 +91,31 @@ class Bench:
         self.extra_control = []
         self.extra_netlist = []
         self.clock = True
-        self.initial = []
+        self.clock_pulses = None
+        self.split_supplies = False
+        self.held_high_ns = None
+        self.extra_saves = []
         self.stop_ns = edge_ns(len(cycles)) + 2.0
+
+    def clock_source(self):
+        if not self.clock:
+            return "VCLK clk_src 0 0"
+        if self.held_high_ns:
+            return self.held_clock()
+        # a pulse count stops the clock low after that many cycles
+        count = f" {self.clock_pulses}" if self.clock_pulses else ""
+        return (f"VCLK clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - EDGE_NS / 2:g}n {EDGE_NS:g}n "
+                f"{EDGE_NS:g}n {PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n{count})")
+
+    def held_clock(self):
+        """A clock whose last rising edge is held high for held_high_ns."""
+        points = ["0", "0"]
+        for index in range(len(self.cycles)):
+            rise = edge_ns(index) - EDGE_NS / 2
+            high = PERIOD_NS / 2 if index < len(self.cycles) - 1 else self.held_high_ns
+            points += [f"{rise:g}n", "0", f"{rise + EDGE_NS:g}n", "{vdd}",
+                       f"{rise + high:g}n", "{vdd}", f"{rise + high + EDGE_NS:g}n", "0"]
+        return "VCLK clk_src 0 pwl(" + " ".join(points) + ")"
 
     def input_sources(self):
         pins = ["WE", "RET"] + [f"A{bit}" for bit in range(4)] + [f"DIN{bit}" for bit in range(BITS)]
@@ -143,23 +170,26 @@ class Bench:
                  f"VVDDA vdda 0 {self.vdda}",
                  "",
                  "* clock, 50 MHz, 1 kOhm source impedance and pin wiring",
-                 (f"VCLK clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - EDGE_NS / 2:g}n {EDGE_NS:g}n "
-                  f"{EDGE_NS:g}n {PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)"
-                  if self.clock else "VCLK clk_src 0 0"),
+                 self.clock_source(),
                  f"RCLK clk_src clk {SOURCE_OHMS}",
                  f"CPINCLK clk 0 {PIN_WIRE}",
                  ""]
         lines += self.input_sources()
         pins = ("clk a0 a1 a2 a3 we ret " + " ".join(f"din{bit}" for bit in range(BITS)) + " "
                 + " ".join(f"dout{bit}" for bit in range(BITS)) + " vdd vdda 0")
-        lines += ["", "* macro with its output loads", f"XDUT {pins} coorbit_macro"]
+        if self.split_supplies:
+            lines += ["", "* macro blocks at the top level, so that each block's VDD current is probed"]
+            lines += flat_macro(pins.split())
+        else:
+            lines += ["", "* macro with its output loads", f"XDUT {pins} coorbit_macro"]
         lines += [f"CDOUT{bit} dout{bit} 0 {LOAD}" for bit in range(BITS)]
         lines += self.extra_netlist
-        lines += self.initial
+        inner = "" if self.split_supplies else "xdut."
         lines += ["", "* run",
                   f".tran 1n {self.stop_ns:g}n",
-                  ".save v(clk) v(ret) v(vdda) i(VVDD) i(VVDDA) v(xdut.rwl0) v(xdut.wwl0) v(xdut.rbl0) "
-                  "v(xdut.lat) v(xdut.pre_b) " + " ".join(f"v(dout{bit})" for bit in range(BITS)),
+                  ".save v(clk) v(ret) v(vdda) i(VVDD) i(VVDDA) "
+                  + " ".join(f"v({inner}{net})" for net in ("rwl0", "wwl0", "rbl0", "lat", "pre_b")) + " "
+                  + " ".join([f"v(dout{bit})" for bit in range(BITS)] + self.extra_saves),
                   "", ".control", "run"]
         lines += self.control()
         lines += [".endc", ".end", ""]
@@ -190,6 +220,30 @@ class Bench:
         if self.expected_reads():
             lines += ["", "* figures", "print errors bit_errors reads"]
         return lines
+
+
+# blocks whose VDD current the split leakage run reports
+SPLIT_BLOCKS = {"decoder": ["XDEC"], "control": ["XCTRL"],
+                "sense": [f"XSENSE{column}" for column in range(BITS)],
+                "write_drivers": [f"XWDRV{column}" for column in range(BITS)],
+                "precharge": [f"XPRE{column}" for column in range(BITS)]}
+
+
+def flat_macro(pins):
+    """The macro's instances on the bench's nodes, with a current probe on each block's VDD."""
+    ports = dict(zip(gen_netlists.macro_ports(), pins))
+    probed = {name for names in SPLIT_BLOCKS.values() for name in names}
+    lines, probes = [], []
+    for line in gen_netlists.macro_netlist().splitlines():
+        if not line.startswith("X"):
+            continue
+        name, *nodes = line.split()
+        lines.append(" ".join([name] + [ports.get(node, node) for node in nodes]))
+
+        # ngspice probes a subcircuit terminal by its position, counted from 1
+        if name in probed:
+            probes.append(f".probe i({name}:{nodes.index('VDD') + 1})")
+    return lines + probes
 
 
 def function_bench():
@@ -317,33 +371,82 @@ def retention_bench():
 
 
 def leakage_bench():
-    bench = Bench("leakage", "standby leakage", [Cycle("I", ret=1)])
-    bench.clock = False
+    # checkerboard written through the pins, then RET with the clock stopped low
+    cycles = [write(address, checkerboard_word(address)) for address in range(WORDS)]
+    cycles.append(Cycle("I", ret=1))
+    bench = Bench("leakage", "standby leakage", cycles)
+    bench.clock_pulses = WORDS
 
-    # checkerboard stored from the start, so that no cell begins undecided
-    bench.initial = ["", "* stored checkerboard"]
-    for row in range(WORDS):
-        word = checkerboard_word(row)
-        for column in range(BITS):
-            stored = (word >> column) & 1
-            cell = f"xdut.xarray.xc{row}_{column}"
-            bench.initial.append(f".ic v({cell}.q)={{{'vdd' if stored else '0'}}} "
-                                 f"v({cell}.qb)={{{'0' if stored else 'vdd'}}}")
-
-    # VDDA ramps down in retention, then the current is averaged once it has settled
-    bench.vdda = "pwl(0 {vdd} 20n {vdd} 120n {vret})"
-    bench.stop_ns = 600.0
+    # VDDA falls a cycle after RET rises, then both currents are averaged once settled
+    ret_rise = edge_ns(WORDS) - PERIOD_NS / 2
+    fall = ret_rise + PERIOD_NS
+    low = fall + 100.0
+    start, stop = low + 200.0, low + 400.0
+    bench.vdda = f"pwl(0 {{vdd}} {fall:g}n {{vdd}} {low:g}n {{vret}})"
+    bench.stop_ns = stop
+    bench.window_ns = (start, stop)
     bench.extra_control = [
-        "", "* VDDA current per bit in retention",
-        "meas tran ivdda avg i(VVDDA) from=400n to=600n",
-        "meas tran vdda_ret find v(vdda) at=500n",
+        "", "* supply currents per bit in retention",
+        f"meas tran ivdda avg i(VVDDA) from={start:g}n to={stop:g}n",
+        f"meas tran ivdd avg i(VVDD) from={start:g}n to={stop:g}n",
+        f"meas tran vdda_ret find v(vdda) at={(start + stop) / 2:g}n",
         "let leak_na_per_bit = -ivdda / 256 * 1e9",
-        "print leak_na_per_bit vdda_ret"]
+        "let periphery_na_per_bit = -ivdd / 256 * 1e9",
+        "let retention_nw = -(ivdda * vdda_ret + ivdd * vsupply) * 1e9",
+        "print leak_na_per_bit periphery_na_per_bit retention_nw vdda_ret"]
+    return bench
+
+
+def clock_high_bench():
+    cycles = [write(0, 0x5555), write(1, 0xAAAA), read(1), read(0)]
+    bench = Bench("clock_high", "clock held high", cycles)
+    bench.held_high_ns = 5000.0
+    edge = edge_ns(len(cycles) - 1)
+    bench.stop_ns = edge + bench.held_high_ns
+
+    # DOUT must keep word 0 and every RBL must stay precharged while CLK is high
+    lines = ["", f"* DOUT and RBL through {bench.held_high_ns:g} ns of CLK held high",
+             "let held_errors = 0", "let rbl_min = vsupply"]
+    for sample in range(1, 6):
+        at = edge + sample * bench.held_high_ns / 5 - 1.0
+        for bit in range(BITS):
+            expected = (0x5555 >> bit) & 1
+            test = f"s{bit} lt vhigh" if expected else f"s{bit} gt vlow"
+            lines.append(f"let s{bit} = vhalf")
+            lines.append(f"meas tran s{bit} find v(dout{bit}) at={at:g}n {QUIET}")
+            lines.append(f"let held_errors = held_errors + ({test})")
+    for bit in range(BITS):
+        lines += [f"let r{bit} = 0",
+                  f"meas tran r{bit} min v(xdut.rbl{bit}) from={edge + 10:g}n to={bench.stop_ns:g}n {QUIET}",
+                  f"if r{bit} lt rbl_min", f"  let rbl_min = r{bit}", "end"]
+    lines += ["let errors = errors + held_errors + (rbl_min lt vhigh)",
+              "let rbl_min_mv = rbl_min * 1000",
+              "print held_errors rbl_min_mv"]
+    bench.extra_control = lines
+    bench.extra_saves = [f"v(xdut.rbl{bit})" for bit in range(1, BITS)]
+    return bench
+
+
+def leakage_split_bench():
+    bench = leakage_bench()
+    bench.name = "leakage_split"
+    bench.title = "standby leakage split by block"
+    bench.split_supplies = True
+    start, stop = bench.window_ns
+    lines = ["", "* VDD current per bit of each periphery block in retention"]
+    for block, names in SPLIT_BLOCKS.items():
+        for name in names:
+            lines.append(f"meas tran i{name.lower()} avg {name.lower()}:vdd#branch "
+                         f"from={start:g}n to={stop:g}n")
+        total = " + ".join(f"i{name.lower()}" for name in names)
+        lines.append(f"let {block}_na_per_bit = ({total}) / 256 * 1e9")
+    lines.append("print " + " ".join(f"{block}_na_per_bit" for block in SPLIT_BLOCKS))
+    bench.extra_control += lines
     return bench
 
 
 BENCHES = [function_bench, checkerboard_bench, access_bench, power_bench, retention_bench,
-           leakage_bench]
+           leakage_bench, leakage_split_bench, clock_high_bench]
 
 
 def main():

@@ -83,3 +83,65 @@ the bench or row that now covers it. Rows that name a bench refer to ``signoff/c
      - Write-ability is bounded at 930 mV for a 1.08 V supply, worst of 100 samples.
      - ``write_ability``. The sweep of tail width and pull-up ratio against it and power is not
        built yet and is listed in ``signoff/pending``.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read in full (every subcircuit, the generated array and macro, each bench,
+the open items and the documents), one leakage run at ff, 70 C was repeated with the periphery's
+supply split by block, and the plan's new sections on layout, model, self-test and planted faults
+were read against the built circuit and the sign-off tool's rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Retention at ff, 70 C, VDD 1.32 V, clock stopped. The periphery, which stays at VDD, draws
+       several times the array's current, and no row covers it because the specification counts
+       VDDA only.
+     - serious
+     - The leakage bench also prints the periphery's VDD current a bit and the total retention
+       power. Cutting the periphery's share is left until the specification's rows are closed.
+     - ``leakage`` at ff, 70 C, and the split by block from ``leakage_split`` in the datasheet.
+   * - The model bench has no samples, so its 30 margin runs would all be the nominal cell, sigma
+       would be 0 and the retention failure row would pass falsely.
+     - serious
+     - The model bench loads the mismatch section itself, seeds each run and fails on a sigma of 0.
+     - Belongs to the model, which is not built yet and is listed in ``signoff/pending``.
+   * - A planted cell fault written in the schematic alone never reaches a simulation of the
+       drawn cell, and one in the layout alone is an LVS error, not a circuit slip.
+     - serious
+     - A circuit fault in a drawn block changes the schematic and the layout script alike and
+       its build remakes the GDS. The cell fault that moves the model (read stack at 0.15 um)
+       comes with the model.
+     - The decoder fault (``decoder_shared_row``) is in a block that stays schematic. The cell
+       fault is listed in ``signoff/pending`` with the model.
+   * - The leakage bench stored its checkerboard with ``.ic`` on inner nodes of the array, which
+       do not exist in the flat extracted array.
+     - serious
+     - The checkerboard is written through the pins in 16 cycles before RET rises.
+     - ``leakage`` on the extracted array.
+   * - A whole-macro run stops after 30 minutes unless its bench sets a longer limit, and the
+       checkerboard took up to 1,775 s on the schematic.
+     - serious
+     - ``minutes = 60`` on every whole-macro bench. The run time is recorded, and the 30-minute
+       aim of CI is written down as unmet while it is.
+     - The whole run's times in the datasheet.
+   * - A command bench's netlist holds only the cells that it lists, so a model bench that lists
+       only the cell and the array cannot run a macro read.
+     - minor
+     - The model bench lists every leaf cell.
+     - Belongs to the model, which is not built yet.
+   * - DOUT pulses low for about 0.7 ns when a 1 is read after a 1, so a user must know when
+       DOUT stops being valid.
+     - minor
+     - The datasheet gives the output hold time beside the access time.
+     - Belongs to the datasheet's timing table, which comes with the model.
+   * - Setup and hold of A, DIN, WE and RET are not measured.
+     - minor
+     - A control-block bench measures them at ss and ff for the datasheet.
+     - Belongs to the datasheet's timing table, which comes with the model.

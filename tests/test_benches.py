@@ -40,20 +40,27 @@ def dout_sources(bench, rise_ns, fall_ns, flips=()):
     return lines
 
 
-def run(bench, tmp_path, rise_ns=2.0, fall_ns=2.0, flips=(), supply_ohms="12k", array_ohms="1G"):
+def rbl_loads(drooping=()):
+    """Read bitlines held at VDD, and at half of it for the drooping ones."""
+    lines = [f"RRBL{bit} VDD RBL{bit} 1k" for bit in range(benches.BITS)]
+    lines += [f"RDROOP{bit} RBL{bit} VSS 1k" for bit in drooping]
+    return lines
+
+
+def run(bench, tmp_path, rise_ns=2.0, fall_ns=2.0, flips=(), supply_ohms="12k", array_ohms="1G",
+        drooping=()):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     with open(STAND_IN) as handle:
         stand_in = handle.read()
     stand_in = stand_in.replace("* DOUT sources", "\n".join(dout_sources(bench, rise_ns, fall_ns, flips)))
+    stand_in = stand_in.replace("* read bitlines", "\n".join(rbl_loads(drooping)))
     stand_in = stand_in.replace("{supply_ohms}", supply_ohms).replace("{array_ohms}", array_ohms)
     (tmp_path / "stand_in.sp").write_text(stand_in)
 
     deck = bench.deck()
     for block in ("ctrl", "decoder", "array"):
         deck = deck.replace(f".include $ROOT/cells/coorbit_{block}.sp\n", "")
-    # the stand-in has no cells to initialise
-    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(".ic "))
     deck = deck.replace(".include $ROOT/cells/coorbit_macro.sp",
                         f".param vdd={VDD} vret=0.7\n.include {tmp_path / 'stand_in.sp'}")
     (tmp_path / "bench.sp").write_text(deck)
@@ -128,12 +135,34 @@ def test_power_of_a_known_load(tmp_path):
     assert figures["power_uw"] == pytest.approx(120.0, rel=0.01)
 
 
-def test_leakage_of_a_known_load(tmp_path):
-    # 2.734 MOhm across 0.7 V is 256 nA, 1 nA a bit
-    code, figures, output = run(benches.leakage_bench(), tmp_path, array_ohms="2.734meg")
+def test_leakage_of_known_loads(tmp_path):
+    # 2.734 MOhm across 0.7 V is 256 nA, 1 nA a bit; 2.344 MOhm across 1.2 V is 2 nA a bit
+    code, figures, output = run(benches.leakage_bench(), tmp_path, array_ohms="2.734meg",
+                                supply_ohms="2.34375meg")
     assert code == 0, output
     assert figures["leak_na_per_bit"] == pytest.approx(1.0, rel=0.01)
+    assert figures["periphery_na_per_bit"] == pytest.approx(2.0, rel=0.01)
+    assert figures["retention_nw"] == pytest.approx(0.7 * 256 + 1.2 * 512, rel=0.01)
     assert figures["vdda_ret"] == pytest.approx(0.7, abs=0.001)
+
+
+def test_leakage_keeps_the_supplies_apart(tmp_path):
+    code, figures, output = run(benches.leakage_bench(), tmp_path, array_ohms="1.367meg",
+                                supply_ohms="9.375meg")
+    assert code == 0, output
+    assert figures["leak_na_per_bit"] == pytest.approx(2.0, rel=0.01)
+    assert figures["periphery_na_per_bit"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_leakage_writes_the_checkerboard_before_retention():
+    bench = benches.leakage_bench()
+    writes = [cycle for cycle in bench.cycles if cycle.kind == "W"]
+    assert {cycle.address: cycle.data for cycle in writes} == {
+        address: benches.checkerboard_word(address) for address in range(benches.WORDS)}
+    assert all(not cycle.ret for cycle in writes)
+    assert bench.cycles[-1].ret == 1
+    assert ".ic" not in bench.deck()
+    assert f"pulse(0 {{vdd}} 19.9n 0.2n 0.2n 9.8n 20n {benches.WORDS})" in bench.deck()
 
 
 def test_retention_counts_a_changed_output(tmp_path):
@@ -165,3 +194,27 @@ def test_function_writes_every_word_with_its_own_bit():
     bench = benches.function_bench()
     written = {cycle.address: cycle.data for cycle in bench.cycles[:benches.WORDS]}
     assert written == {address: 1 << address for address in range(benches.WORDS)}
+
+
+def test_clock_high_holds_dout_and_rbl(tmp_path):
+    code, figures, output = run(benches.clock_high_bench(), tmp_path)
+    assert code == 0, output
+    assert figures["errors"] == 0
+    assert figures["held_errors"] == 0
+    assert figures["rbl_min_mv"] == pytest.approx(1000 * VDD, rel=0.01)
+
+
+def test_clock_high_counts_a_drooping_bitline(tmp_path):
+    code, figures, output = run(benches.clock_high_bench(), tmp_path, drooping=[3])
+    assert code == 0, output
+    assert figures["rbl_min_mv"] == pytest.approx(500 * VDD, rel=0.01)
+    assert figures["errors"] == 1
+
+
+def test_clock_high_counts_a_wrong_held_bit(tmp_path):
+    bench = benches.clock_high_bench()
+    last_read = bench.expected_reads()[-1][0]
+    code, figures, output = run(bench, tmp_path, flips=[(last_read, 0)])
+    assert code == 0, output
+    assert figures["held_errors"] == 5
+    assert figures["errors"] == 6

@@ -208,34 +208,37 @@ meas tran decoder_avg avg i(vdec) from=10n to=650n
 let power_uw = -decoder_avg*$&supply*1e6
 echo "power_uw = $&power_uw"
 
-* Find the largest level on a wordline that its cycle does not select, from falling edge to
-* falling edge, on a uniform time grid. Only RWL of a read row and WWL of a write row may rise.
+* Take the largest level of every wordline in each cycle, from falling edge to falling edge, on
+* a uniform time grid. Only RWL of a read row and WWL of a write row may rise. A selected line
+* that stays below half the supply, or any other line that passes it, is a select error.
 linearize v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15) v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 compose op values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
 compose row values 0 15 14 1 2 13 12 3 4 11 10 5 6 9 8 7 0 15 14 1 2 13 12 3 4 11 10 5 6 9 8 7
 let glitch = 0
+let errors = 0
 let k = 0
 while k < 32
   let first = floor((20*(k+1) - 10)/0.05 + 0.5)
   let last = floor((20*(k+1) + 10)/0.05 + 0.5)
   let w = 0
   while w < 16
-    if (op[k] eq 1) or (row[k] ne w)
-      let level = vecmax(v(rwl$&w)[$&first,$&last])
-      if level gt glitch
-        let glitch = level
-      end
+    let read_level = vecmax(v(rwl$&w)[$&first,$&last])
+    let write_level = vecmax(v(wwl$&w)[$&first,$&last])
+    let read_selected = (op[k] eq 0) and (row[k] eq w)
+    let write_selected = (op[k] eq 1) and (row[k] eq w)
+    let errors = errors + (read_selected ne (read_level gt $&half))
+    let errors = errors + (write_selected ne (write_level gt $&half))
+    if (read_selected eq 0) and (read_level gt glitch)
+      let glitch = read_level
     end
-    if (op[k] eq 0) or (row[k] ne w)
-      let level = vecmax(v(wwl$&w)[$&first,$&last])
-      if level gt glitch
-        let glitch = level
-      end
+    if (write_selected eq 0) and (write_level gt glitch)
+      let glitch = write_level
     end
     let w = w + 1
   end
   let k = k + 1
 end
+echo "errors = $&errors"
 let glitch_mv = glitch*1000
 echo "glitch_mv = $&glitch_mv"
 .endc

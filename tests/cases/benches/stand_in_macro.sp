@@ -10,4 +10,6 @@ RARRAY VDDA VSS {array_ohms}
 
 * DOUT sources
 
+* read bitlines
+
 .ends coorbit_macro
