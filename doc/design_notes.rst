@@ -130,3 +130,37 @@ The first access bench took about 7 minutes for 242 ns, because its 100 ps maxim
 20 ms per Newton iteration. With a 1 ns output step and KLU the same bench takes under 5 minutes.
 The checkerboard, at 64 cycles, still takes 24 to 26 minutes a corner with eight runs sharing the
 machine, because no tolerance looser than 1e-4 is safe (see above).
+
+Buried layer under the N-well ties
+----------------------------------
+
+The ntap1 draws an N+ buried layer, and the kit's deck derives one of its own under an N-well
+taller than 2.99 um. Both bound the cell's height, because the write row must stay 1 um from a
+buried layer (NBL.e). The write row is placed to clear the buried layer of the ntap on the VDDA
+rail by 1 um, and the N-well strip of two mirrored rows is 2.51 um tall. The layout script asserts
+both distances, so a size change that breaks either stops the drawing instead of reaching DRC.
+
+Read stack under the cell's middle
+----------------------------------
+
+The plan put the read stack under the Q side of the cell. Every placement there met a poly or
+contact spacing conflict with the write row, so MRD sits under MNR and takes its gate as a straight
+extension of the Q gate poly. The read stack still adds wiring to Q only, and the write row keeps
+its mirror symmetry.
+
+Extracted wire against the estimates
+------------------------------------
+
+The estimates of 8 fF on each column line and 6 fF on each row line were low by a factor of 2 to
+3, mostly from fringe capacitance to the substrate and from the via landing pads beside each line.
+The read access at ss, 1.08 V, 0 C grew from 1.33 ns (schematic array without wire) to 1.68 ns on
+the extracted array (``access``), still under both the 6 ns limit and the 4 ns stretch, and the
+array read stays at 0.42 ns against 0.6 ns at ss.
+
+Decoder select check on a broken row
+------------------------------------
+
+The planted decoder fault (row 5 on the predecode line of row 4) left one WWL and one RWL that
+never rise, so the delay measures of those cycles found nothing, and a failed measure voided the
+whole run before the select errors were counted. The delay measures are listed as ones that may
+fail, a missed edge is counted in ``missed_edges``, and the run now prints its select errors.
