@@ -345,6 +345,9 @@ from ``leakage_split`` on the schematic array, and adds up to that run's periphe
 power-up settling, with "timestep too small" on the clock pin, so it was not repeated. The
 periphery is schematic in both runs, and the two periphery figures differ by 0.2%.
 
+At tt, 1.2 V, 70 C the ``leakage`` bench on the extracted array gives 0.077 nA a bit on VDDA and
+0.239 nA a bit on VDD, 87 nW for the whole macro.
+
 Clock held high
 ---------------
 
@@ -359,11 +362,44 @@ Simulation time
 ---------------
 
 Every run uses one ngspice thread, Gear integration with a relative tolerance of 1e-4 and an
-absolute voltage tolerance of 10 uV, and KLU.
+absolute voltage tolerance of 10 uV, and KLU. Each whole-macro bench may run for 60 minutes
+(``minutes = 60``), twice the sign-off tool's default, because the checkerboard came within 25 s
+of the default in a clean-clone run of the schematic macro.
 
-The times below are wall-clock seconds of single runs in the whole ``signoff run`` of every corner
-that gave the README's figures, with eight runs sharing eight cores. No separate 8-cycle run at
-ss was made, so the cost of a cycle comes from the 11-cycle ``access`` bench at ss.
+Where the time goes was measured on the 11-cycle ``access`` bench at ss, 1.08 V, 0 C, with
+ngspice's ``rusage all`` after the run, on the schematic array and on the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic array
+     - Extracted array
+   * - Time points (rejected)
+     - 2,731 (697)
+     - 2,795 (690)
+   * - Newton iterations
+     - 10,908
+     - 11,337
+   * - Transient analysis
+     - 224 s
+     - 272 s
+   * - Device evaluation (matrix load)
+     - 203 s
+     - 241 s
+   * - Matrix factorisation
+     - 9.5 s
+     - 17.4 s
+
+About 90% of the time is spent evaluating the 3,912 PSP transistors (and, after extraction, the
+13,516 wire capacitors), about four Newton iterations a time point. The time points follow the
+clock and data edges. A 2 ns output step in place of 1 ns took 3% off (217 s against 224 s) and
+moved the access figure by 0.4 ps, which is too little to justify changing every bench's time
+grid, so no setting was changed. The extracted array costs about a fifth more per run.
+
+The table below gives the wall-clock seconds of single runs in a clean-clone run of ``.ci/run`` on
+the extracted array, with eight runs sharing eight cores, beside the same runs of the first circuit
+(schematic array with estimated wire loads) in the whole ``signoff run`` that gave its figures.
 
 .. list-table::
    :header-rows: 1
@@ -371,48 +407,57 @@ ss was made, so the cost of a cycle comes from the 11-cycle ``access`` bench at 
    * - Bench
      - Cycles
      - Runs
-     - Seconds a run
-     - Core-minutes in all
+     - Seconds a run, extracted array
+     - Seconds a run, first circuit
    * - ``checkerboard``
      - 64
      - 5
+     - 1,374 to 1,437
      - 1,436 to 1,534
-     - 123
    * - ``power``
      - 49
      - 1
+     - 1,009
      - 1,077
-     - 18
    * - ``function``
      - 46
      - 1
+     - 1,035
      - 1,055
-     - 18
    * - ``retention``
      - 23
      - 5
+     - 354 to 396
      - 391 to 425
-     - 34
    * - ``access``
      - 11
      - 2
+     - 271 and 277 (ss)
      - 274 and 288 (ss)
-     - 9
    * - ``leakage``
-     - no clock
+     - 16, then no clock
      - 1
-     - 85
-     - 1.4
+     - 343
+     - 85 (no clock, ``.ic`` on the cells)
+   * - ``decoder_block``
+     - 32
+     - 1, and 1 for the planted fault
+     - 67
+     - not a row then
    * - ``read_snm`` and ``hold_snm``
      - DC
      - 1,005
      - about 0.4
-     - 6
+     - about 0.4
    * - ``write_margin`` and ``write_ability``
      - DC
      - 800
      - about 1
-     - 13
+     - about 1
 
-The whole-macro transient costs about 0.43 core-minutes a cycle at ss (``access``, 11 cycles),
-and the checkerboard is the longest run. The spec check of that whole run took 1,855 seconds.
+The whole ``.ci/run`` took 33 minutes 12 s of wall time and 224 core-minutes: 29 minutes for the
+spec check of ``signoff/coorbit.toml``, 68 s for its planted fault and about 2.5 minutes for
+``signoff/coorbit_array.toml`` with its DRC, LVS, extraction, array read, rule script and planted
+fault. That is over the 30-minute aim, because the five checkerboards alone take 23 to 24 minutes
+each and start beside the function and power runs. The first circuit's CI took 1,736 s. The aim
+stays written down as unmet in ``signoff/pending``.

@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, before any circuit was simulated.
+The plan was reviewed twice by reading and hand calculation, before any circuit was simulated, and
+the first circuit was reviewed once it was built.
 Each finding below is a case that fails on the plan as first written. The table gives its fix and
 the bench or row that now covers it. Rows that name a bench refer to ``signoff/coorbit.toml``.
 
@@ -44,7 +45,8 @@ the bench or row that now covers it. Rows that name a bench refer to ``signoff/c
      - serious
      - Budget with device loads (54 uW). DIN latches are clocked only before writes, and the
        end-of-access order removes the crowbar.
-     - ``power`` at tt. The tail-width sweep is not built yet and is listed in ``signoff/pending``.
+     - ``power`` at tt, and the tail-width sweep against write-ability and write-bitline load in
+       the document Sizing sweeps.
    * - The CI time left out the fault reruns, the model's own samples and the wait for extraction.
      - serious
      - Budget with those items; faults aimed at short benches; whole-macro transient timed first.
@@ -53,8 +55,8 @@ the bench or row that now covers it. Rows that name a bench refer to ``signoff/c
        after about 2.7 us at ff.
      - minor
      - The access pulse closes the latch and restores the precharge whatever CLK does.
-     - Not run yet: a recorded run with CLK held high for 5 us at ff, 70 C is listed in
-       ``signoff/pending``.
+     - The recorded ``clock_high`` run at ff, 70 C on the extracted array: DOUT held for 5 us
+       and no RBL fell below the supply (datasheet, Clock held high).
    * - The precharge overlapped the read wordline at the falling edge, about 5 uW.
      - minor
      - The end-of-access order.
@@ -81,8 +83,8 @@ the bench or row that now covers it. Rows that name a bench refer to ``signoff/c
        narrowest tail.
      - serious
      - Write-ability is bounded at 930 mV for a 1.08 V supply, worst of 100 samples.
-     - ``write_ability``. The sweep of tail width and pull-up ratio against it and power is not
-       built yet and is listed in ``signoff/pending``.
+     - ``write_ability``, and the sweeps of tail width and pull-up ratio against it and power in
+       the document Sizing sweeps.
 
 Review of the first circuit
 ---------------------------

@@ -12,6 +12,7 @@ from coorbit.sweeps import (
     hold_margins, load_inputs, parse_results, pick_balanced, pick_smallest, read_sizes, resize, run_all,
     spread, worst_of, write_power_uw,
 )
+from test_snm import inverter, write_sweep
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "sweeps")
@@ -134,27 +135,11 @@ def test_garbled_log_fails(change, message):
         parse_results(change(WRITE_LOG), "write", SUPPLIES)
 
 
-def inverter(switch, gain, vdd):
-    """Clipped linear inverter sampled on a grid that includes both knees."""
-    half = vdd / (2 * gain)
-    knees = [vin for vin in (switch - half, switch + half) if 0.0 < vin < vdd]
-    inputs = sorted(set([vdd * i / 100 for i in range(101)] + knees))
-    return [(vin, min(vdd, max(0.0, vdd / 2 - gain * (vin - switch)))) for vin in inputs]
-
-
-def write_curve(path, points, forced):
-    with open(path, "w") as handle:
-        handle.write(" v-sweep q qb\n")
-        for vin, vout in points:
-            q, qb = (vin, vout) if forced == "q" else (vout, vin)
-            handle.write(f" {vin:.10e} {q:.10e} {qb:.10e}\n")
-
-
 @pytest.mark.parametrize("right_switch, zero, one", [(0.6, 475.0, 275.0), (0.4, 275.0, 475.0)])
 def test_hold_margins_in_millivolts(tmp_path, right_switch, zero, one):
     print(f"hold curves with the right inverter at {right_switch} V")
-    write_curve(tmp_path / "force_q_1.dat", inverter(right_switch, 4.0, 1.0), "q")
-    write_curve(tmp_path / "force_qb_1.dat", inverter(1.0 - right_switch, 4.0, 1.0), "qb")
+    write_sweep(tmp_path / "force_q_1.dat", inverter(right_switch, 4.0, 1.0), "q")
+    write_sweep(tmp_path / "force_qb_1.dat", inverter(1.0 - right_switch, 4.0, 1.0), "qb")
     snm, lobe_zero, lobe_one = hold_margins(str(tmp_path), 1.0)
     assert snm == pytest.approx(275.0, abs=0.01)
     assert (lobe_zero, lobe_one) == pytest.approx((zero, one), abs=0.01)
@@ -162,7 +147,7 @@ def test_hold_margins_in_millivolts(tmp_path, right_switch, zero, one):
 
 def test_hold_margins_without_a_curve_fail(tmp_path):
     print("hold curves with the left inverter missing")
-    write_curve(tmp_path / "force_q_0.7.dat", inverter(0.35, 4.0, 0.7), "q")
+    write_sweep(tmp_path / "force_q_0.7.dat", inverter(0.35, 4.0, 0.7), "q")
     with pytest.raises(SweepError, match="cannot read"):
         hold_margins(str(tmp_path), 0.7)
 
