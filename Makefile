@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists layout macro sweeps test unit signoff clean
+.PHONY: all netlists layout macro sweeps model stability test unit signoff clean
 
 all: netlists layout
 
@@ -27,6 +27,14 @@ macro: netlists
 # cell sizing sweeps against supply, outside CI
 sweeps:
 	$(PYTHON) -m coorbit.sweeps
+
+# model bench at every corner and the model's curves, outside CI
+model: netlists layout
+	$(PYTHON) -m coorbit.model_plot --run --out build/model
+
+# 100 mismatch samples of each margin at every corner, and the butterfly plot, outside CI
+stability: netlists layout
+	$(PYTHON) -m coorbit.stability --run --out build/stability
 
 unit:
 	$(PYTHON) -m pytest -q tests

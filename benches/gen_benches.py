@@ -268,18 +268,14 @@ def checkerboard_bench():
     return Bench("checkerboard", "checkerboard", cycles)
 
 
-def access_bench():
-    setup = [write(0, 0x0000), write(15, 0xFFFF), write(5, 0x5555), write(10, 0xAAAA)]
-    reads = [read(0), read(15), read(0), read(5), read(10), read(5), read(15)]
-    bench = Bench("access", "read access", setup + reads)
-
-    # only bits that change are timed: a bit that stays 1 and pulses low settles with the rising ones
+def access_timing(setup, reads, values):
+    """Control lines that time every changing DOUT bit after each read edge but the first."""
     lines = ["", "* access: last crossing of half supply after each read edge, worst bit",
              "let access_rise = 0", "let access_fall = 0"]
     previous = None
     for offset, cycle in enumerate(reads):
         index = len(setup) + offset
-        value = {0: 0x0000, 15: 0xFFFF, 5: 0x5555, 10: 0xAAAA}[cycle.address]
+        value = values[cycle.address]
         lines.append(f"let edge{index} = 0")
         lines.append(f"meas tran edge{index} when v(clk)=vhalf rise={index + 1} {QUIET}")
         if previous is not None:
@@ -302,7 +298,25 @@ def access_bench():
               "let access_rise_ns = access_rise * 1e9",
               "let access_fall_ns = access_fall * 1e9",
               "print access_ns access_rise_ns access_fall_ns"]
-    bench.extra_control = lines
+    return lines
+
+
+def access_bench():
+    setup = [write(0, 0x0000), write(15, 0xFFFF), write(5, 0x5555), write(10, 0xAAAA)]
+    reads = [read(0), read(15), read(0), read(5), read(10), read(5), read(15)]
+    bench = Bench("access", "read access", setup + reads)
+
+    # only bits that change are timed: a bit that stays 1 and pulses low settles with the rising ones
+    bench.extra_control = access_timing(setup, reads, {0: 0x0000, 15: 0xFFFF, 5: 0x5555, 10: 0xAAAA})
+    return bench
+
+
+def model_read_bench():
+    # two words written and read back, so every bit rises once and falls once
+    setup = [write(0, 0x0000), write(1, 0xFFFF)]
+    reads = [read(0), read(1), read(0)]
+    bench = Bench("model_read", "model read", setup + reads)
+    bench.extra_control = access_timing(setup, reads, {0: 0x0000, 1: 0xFFFF})
     return bench
 
 
@@ -324,6 +338,19 @@ def power_bench():
         "let power_uw = -(ivdd + ivdda) * vsupply * 1e6",
         "let power_vdda_uw = -ivdda * vsupply * 1e6",
         "print power_uw power_vdda_uw"]
+
+    # energy of each write and each read, from edge to edge, both supplies
+    lines = ["", "* energy per write and per read cycle", "let charge_write = 0", "let charge_read = 0"]
+    for index in range(measured_from, len(cycles)):
+        kind = "write" if cycles[index].kind == "W" else "read"
+        for supply in ("VVDD", "VVDDA"):
+            lines.append(f"meas tran q{index}{supply.lower()} integ i({supply}) "
+                         f"from={edge_ns(index):g}n to={edge_ns(index + 1):g}n {QUIET}")
+            lines.append(f"let charge_{kind} = charge_{kind} + q{index}{supply.lower()}")
+    lines += [f"let energy_write_pj = -charge_write * vsupply / {WORDS} * 1e12",
+              f"let energy_read_pj = -charge_read * vsupply / {WORDS} * 1e12",
+              "print energy_write_pj energy_read_pj"]
+    bench.extra_control += lines
     return bench
 
 
@@ -446,7 +473,7 @@ def leakage_split_bench():
 
 
 BENCHES = [function_bench, checkerboard_bench, access_bench, power_bench, retention_bench,
-           leakage_bench, leakage_split_bench, clock_high_bench]
+           leakage_bench, leakage_split_bench, clock_high_bench, model_read_bench]
 
 
 def main():

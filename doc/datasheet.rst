@@ -2,10 +2,59 @@ Coorbit datasheet
 =================
 
 Coorbit stores 16 words of 16 bits in 11-transistor cells on IHP SG13G2 sg13_lv devices. One word
-is read or written in each clock cycle at up to 50 MHz. The cell and the 16 x 16 array are drawn
-and extracted for capacitance, and every macro figure is simulated with the extracted array and the
-schematic periphery around it. Each figure below names the bench, the corner and the netlist
-(extracted or schematic) that made it. The results of every specification row are in the README.
+is read or written in each clock cycle at up to 50 MHz, and a retention pin holds the array while
+its supply is lowered to 0.7 V. The cell is written differentially through access devices whose
+tails are gated by the write bitlines, and it is read through a decoupled stack that the storage
+node only gates, so a read cannot disturb it. The cell and the 16 x 16 array are drawn and
+extracted for capacitance, and every macro figure is simulated with the extracted array and the
+schematic periphery around it. Each figure below names the bench and the run that made it, and
+whether it comes from the model, the schematic or the extracted layout.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - The rising edge starts a self-timed access. The high time must cover the access pulse (see
+       Timing).
+   * - A[3:0]
+     - input
+     - Word address, captured at the rising edge.
+   * - DIN[15:0]
+     - input
+     - Write data, captured at the rising edge.
+   * - WE
+     - input
+     - 1 writes, 0 reads, captured at the rising edge.
+   * - RET
+     - input
+     - 1 holds every wordline low and both write bitlines of every column at VSS, whatever CLK
+       does. Change it only while CLK is low.
+   * - DOUT[15:0]
+     - output
+     - Read data, for a load of 20 fF each. Valid t_acc after the rising edge of a read and held
+       through writes, retention and a stopped clock until the next read. A bit that stays 1 may
+       pulse low for about 0.7 ns after the edge.
+   * - VDD
+     - supply
+     - Periphery, 1.08 to 1.32 V.
+   * - VDDA
+     - supply
+     - Array, equal to VDD in operation and 0.7 V in retention.
+   * - VSS
+     - ground
+     -
+
+Change the inputs at the falling edge of CLK. For retention, raise RET while CLK is low, lower
+VDDA no earlier than one cycle later, and release RET at least 100 ns after VDDA is back at VDD.
+The cells and latches power up in unknown states, so you must write a word before you read it.
 
 Operation
 ---------
@@ -32,8 +81,515 @@ WREN both write bitlines are at VSS, so in retention every write path is an off 
    ``function`` bench in the whole ``signoff run``; ``make macro`` makes it again. DOUT0 pulses low while LAT opens on the precharged bitline and returns high
    once RBL0 has discharged.
 
-Bitcell
--------
+Timing
+------
+
+Read access runs from the rising edge of CLK at the pin to the last DOUT bit crossing half the
+supply, with 20 fF on each DOUT. Setup and hold are measured against the rising edge at the pins,
+between the 50% points of the two source edges. A negative hold means that the input may already
+change that long before the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.2 V, 27 C
+     - ss, 1.08 V, 0 C
+     - ss, 1.08 V, 70 C
+     - ff, 1.32 V, 70 C
+     - Bench
+   * - Read access (at most 6 ns)
+     - 1.03 ns
+     - 1.70 ns (1.68 ns)
+     - 1.65 ns
+     - 0.71 ns
+     - ``model`` (``access``), extracted array
+   * - Output hold, edge to the first DOUT change
+     - 
+     - 0.90 ns
+     - 0.88 ns
+     - 0.37 ns
+     - ``ctrl_timing``
+   * - Setup and hold of A
+     - 
+     - 0.18, -0.06 ns
+     - 0.18, -0.08 ns
+     - 0.07, -0.04 ns
+     - ``ctrl_timing``
+   * - Setup and hold of DIN
+     - 
+     - 0.07, 0.07 ns
+     - 0.07, 0.07 ns
+     - 0.02, 0.04 ns
+     - ``ctrl_timing``
+   * - Setup and hold of WE
+     - 
+     - 0.34, -0.06 ns
+     - 0.34, -0.07 ns
+     - 0.13, -0.02 ns
+     - ``ctrl_timing``
+   * - Setup and hold of RET
+     - 
+     - 0.18, 5.76 ns
+     - 0.20, 6.62 ns
+     - 0.10, 3.52 ns
+     - ``ctrl_timing``
+   * - Minimum clock high time
+     - 
+     - 5.85 ns
+     - 6.69 ns
+     - 3.55 ns
+     - ``ctrl_timing``
+   * - Minimum clock low time
+     - 
+     - 0.99 ns
+     - 0.99 ns
+     - 0.43 ns
+     - ``ctrl_timing``
+   * - Highest clock frequency, nominal devices
+     - 
+     - 146 MHz
+     - 130 MHz
+     - 251 MHz
+     - ``ctrl_timing``
+
+The access at tt, ss 0 C and ff comes from the model bench's short macro read, and the figure in
+parentheses and the ss 70 C figure from the ``access`` bench of the clean-clone CI run, which times
+seven reads. At sf and fs the model bench's read gives 1.33 ns and 1.31 ns.
+
+The ``ctrl_timing`` bench (``signoff sim signoff/coorbit.toml ctrl_timing --corner ss``, ``ff``,
+and ``ss --at temp=70``) simulates the control block and the decoder with one column of 16
+schematic cells, its write driver, precharge device and sense stage, and capacitors for the other
+15 columns and the wire. It bisects each input edge against one clock edge in 8 steps (12 to
+14 ps) and judges the captured value, the wordline raised and the cell or DOUT that results. A0
+and DIN0 stand for their buses, whose latches and loads are identical. WE has the longest setup,
+because a rising WE must also open the DIN latches before the edge. The clock high time must
+cover the access until PRE_B falls and the precharge restarts, which the first access after an
+idle clock makes longest (6.69 ns at ss, 70 C). RET must be held for the same time, because it
+gates the enables of the running access, so keep RET steady while CLK is high.
+
+The highest frequency is 1 / (minimum high time + minimum low time), found on nominal devices
+with every access of a read, write, write, read 1, read 0 sequence checked. At short low times the
+access pulse shortens, because the timer's node behind its long-channel device recharges only
+while CLK is low (3.10 ns at the minimum low time at ss, 0 C, against 4.0 ns at 50 MHz and
+4.13 ns after an idle clock). Every whole-macro row was run at 50 MHz, and no read or write was
+simulated with mismatch inside the shortened pulse, so 50 MHz is the operating frequency that this
+datasheet supports, and the highest frequency above is a nominal figure.
+
+Power
+-----
+
+The ``power`` bench writes the inverse checkerboard into the array, then writes word i and reads
+it back for i from 0 to 15, with 0x5555 in even and 0xAAAA in odd words, so every write flips its
+cells and every read toggles all 16 outputs. It averages both supplies over the 32 alternating
+cycles at 50 MHz, and integrates the charge of each write and each read cycle from one rising edge
+to the next. The 20 fF DOUT loads are included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Average power
+     - Of it, VDDA
+     - Energy per write
+     - Energy per read
+   * - tt, 1.2 V, 27 C
+     - 52.7 uW
+     - 3.86 uW
+     - 0.897 pJ
+     - 1.210 pJ
+   * - ff, 1.2 V, 27 C
+     - 54.6 uW
+     - 3.92 uW
+     - 0.932 pJ
+     - 1.251 pJ
+   * - ff, 1.32 V, 70 C
+     - 68.1 uW
+     - 4.84 uW
+     - 1.163 pJ
+     - 1.562 pJ
+
+Each line is one run of ``signoff sim signoff/coorbit.toml power --corner tt`` (or ``ff``, with
+``--at vdd=1.32 --at temp=70`` for the last line), extracted array. The specification's limit of
+60 uW applies at tt, 1.2 V, 27 C only. At ff, 1.32 V, 70 C the macro draws 68.1 uW at 50 MHz,
+mostly because the switched energy grows with the square of the supply (1.21 times from 1.2 to
+1.32 V), so budget that figure for a fast die at the high supply.
+
+Retention power
+~~~~~~~~~~~~~~~
+
+In retention the array alone draws what the specification counts, but the periphery stays at VDD
+and draws more. The ``leakage`` bench writes a checkerboard through the pins in 16 cycles, raises
+RET, stops the clock and lowers VDDA to 0.7 V, then averages both supply currents over 200 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDA a bit, array at 0.7 V (the specification's figure)
+     - VDD a bit, periphery
+     - Total retention power, VDD and VDDA
+   * - tt, 1.2 V, 27 C
+     - 0.028 nA
+     - 0.091 nA
+     - 33.1 nW
+   * - tt, 1.2 V, 70 C
+     - 0.077 nA
+     - 0.239 nA
+     - 87 nW
+   * - ff, 1.32 V, 70 C
+     - 0.443 nA
+     - 1.584 nA
+     - 615 nW
+
+Each line is one run of ``signoff sim signoff/coorbit.toml leakage`` on the extracted array, the
+ff line from the clean-clone CI run. The specification's limit of 1 nA a bit applies to VDDA at ff,
+70 C. The split of the periphery's current by block comes from ``leakage_split``, the same sequence
+with the macro's blocks placed at the top level so that a current probe sits on each block's VDD
+terminal, at ff, 1.32 V, 70 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - VDD current a bit
+   * - Decoder
+     - 0.464 nA
+   * - Control and input latches
+     - 0.451 nA
+   * - Sense stages and output latches
+     - 0.407 nA
+   * - Write drivers
+     - 0.218 nA
+   * - Precharge devices
+     - 0.041 nA
+
+The split comes from ``leakage_split`` on the schematic array and adds up to that run's periphery
+figure (1.582 nA) within 0.1%. The same split on the extracted array stopped at 2.6 ns, during the
+power-up settling, with "timestep too small" on the clock pin, so it was not repeated. The
+periphery is schematic in both runs, and the two periphery figures differ by 0.2%.
+
+Stability
+---------
+
+The read stack never touches the storage node, so read SNM equals hold SNM at the same supply.
+The table gives 100 fixed-seed mismatch samples of each margin on the extracted cell, at each
+corner's own temperature. The SNM benches draw the butterfly curves with the read wordline asserted
+and the read bitline precharged (read SNM) or with every wordline off (hold SNM). Write margin is the
+highest low-side write bitline level that still flips the cell, and write-ability the lowest
+high-side level that flips it, so a low write-ability is good.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mean, sigma, worst sample)
+     - tt, 27 C
+     - ss, 0 C
+     - ff, 70 C
+     - sf, 0 C
+     - fs, 70 C
+   * - Read SNM at 1.08 V (at least 120 mV)
+     - 433.1, 9.0, 401.7 mV
+     - 469.6, 7.5, 442.9 mV
+     - 386.1, 10.1, 351.9 mV
+     - 450.4, 7.1, 429.6 mV
+     - 397.2, 10.5, 360.0 mV
+   * - Hold SNM at 0.7 V (at least 50 mV)
+     - 297.5, 5.5, 279.7 mV
+     - 306.5, 5.2, 293.4 mV
+     - 273.6, 7.0, 249.9 mV
+     - 288.5, 7.7, 271.3 mV
+     - 273.4, 8.1, 243.1 mV
+   * - Write margin at 1.08 V (at least 150 mV)
+     - 721.9, 21.6, 667.1 mV
+     - 791.5, 21.7, 735.6 mV
+     - 639.0, 21.4, 585.4 mV
+     - 795.2, 21.8, 738.5 mV
+     - 639.2, 21.5, 585.4 mV
+   * - Write-ability at 1.08 V (at most 930 mV)
+     - 714.3, 22.7, 761.7 mV
+     - 785.2, 22.8, 832.4 mV
+     - 630.5, 22.8, 680.0 mV
+     - 783.6, 23.0, 831.9 mV
+     - 633.9, 22.7, 682.1 mV
+
+The table comes from ``make stability``, which runs ``signoff sim signoff/coorbit.toml BENCH
+--corner C --at vdd=V --at temp=T --samples 100`` for each bench and corner. The signed-off rows
+add write margin and write-ability at ss and sf at 70 C as well (the README's results table). The
+write margin sits far above its limit because the low-side write bitline gates a tail device, so
+the figure tracks that device's threshold more than the write's strength. Write-ability is the
+figure that tracks the write.
+
+.. figure:: butterfly.png
+
+   Butterfly curves of the 100 samples at tt, read at 1.08 V and hold at 0.7 V, extracted cell,
+   from ``make stability``. Blue is the inverter driven by Q, red the one driven by QB.
+
+Model
+-----
+
+The model (``coorbit/model.py``) gives read access and bit-failure probability against supply from
+parameters that the model bench measures at each corner on transistors. A read discharges RBL
+through the cell's read stack until the skewed inverter switches, and the rest of the access is
+periphery delay:
+
+.. math::
+
+   t_{acc} = t_p + \frac{C_{RBL}\,\Delta V}{I_{read}}, \qquad
+   t_p = t_{p,tt}\,\frac{V_{DD} / I_{read}}{V_{DD,tt} / I_{read,tt}}
+
+ΔV is the sense stage's switching distance below VDD, from a DC sweep of ``coorbit_sense``.
+I_read is the current of one extracted cell storing 1, averaged over that swing as the bitline
+sees it (the swing divided by the integral of dV / I), so that C_RBL ΔV / I_read is the discharge
+time of a fixed capacitance. C_RBL is the charge that RBL0 of the extracted array, with the
+column's precharge device and sense stage, gives off when it is stepped down by ΔV through
+1 kOhm, divided by ΔV. The neighbouring bitlines are held at VDD, so their coupling counts in
+full. The only fitted constant is t_p at tt, 0.864 ns, which is the model bench's transistor read
+at tt (1.033 ns) less the bitline term there (0.169 ns). The other four corners test it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I_read
+     - C_RBL
+     - ΔV
+     - t_p
+     - Model access
+     - Transistor access
+     - Error (at most 15%)
+   * - tt, 1.2 V, 27 C
+     - 66.3 uA
+     - 23.4 fF
+     - 480.5 mV
+     - 0.864 ns
+     - 1.033 ns
+     - 1.033 ns
+     - 0.0%
+   * - ss, 1.08 V, 0 C
+     - 36.8 uA
+     - 23.0 fF
+     - 467.3 mV
+     - 1.400 ns
+     - 1.692 ns
+     - 1.698 ns
+     - 0.4%
+   * - ff, 1.32 V, 70 C
+     - 97.6 uA
+     - 23.2 fF
+     - 477.0 mV
+     - 0.646 ns
+     - 0.759 ns
+     - 0.708 ns
+     - 7.2%
+   * - sf, 1.08 V, 0 C
+     - 41.3 uA
+     - 23.2 fF
+     - 412.8 mV
+     - 1.248 ns
+     - 1.479 ns
+     - 1.328 ns
+     - 11.4%
+   * - fs, 1.08 V, 70 C
+     - 49.9 uA
+     - 23.4 fF
+     - 465.6 mV
+     - 1.033 ns
+     - 1.251 ns
+     - 1.311 ns
+     - 4.5%
+
+The transistor access comes from a short read of the whole macro (``benches/model_read.sp``: two
+words written, then read, read and read again, so every bit rises once and falls once), clock edge
+to the last DOUT crossing of half the supply, extracted array. The error is largest at sf, where
+the slow NMOS sets I_read but the fast PMOS speeds the periphery, so scaling t_p by I_read
+overestimates it. All figures come from ``make model``, which runs ``signoff sim
+signoff/coorbit.toml model --corner C`` at the five corners.
+
+.. figure:: model_access.png
+
+   Model access against supply at each corner (lines) and the transistor read at each corner's own
+   supply (dots), from ``make model``. I_read and ΔV are measured at every supply of the curve,
+   and C_RBL at the corner's supply.
+
+Bit-failure probability
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The probability that a bit fails is the sum of Phi(-mu / sigma) over three margins: read SNM at
+VDD, hold SNM in retention at VDDA, and the supply less the write-ability level at VDD (a cell
+fails to write once the level it needs passes VDD). The model bench loads the kit's mismatch
+section itself and draws 30 samples of each margin, each run with its own fixed seed (1 to 30),
+and it fails when a sigma comes out as 0. Each margin's mean is moved along its nominal curve,
+which is simulated at every supply of the grid (0.9 to 1.4 V, and 0.1 to 0.7 V for the hold).
+Hold SNM is sampled at 0.7 V and at 0.2 V, and its mean offset and sigma are interpolated between
+the two and held below 0.2 V. The sigma of read SNM and write-ability is taken as constant against
+supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold SNM at 0.7 V, mean and sigma
+     - Hold SNM at 0.2 V, mean and sigma
+     - Retention failure a bit at 0.7 V
+     - VDDA at which it reaches 1e-6
+     - Bit failure at the corner's VDD
+   * - tt
+     - 297.4, 5.29 mV
+     - 57.8, 4.40 mV
+     - 1.3e-689
+     - 123 mV
+     - 2.1e-129
+   * - ss
+     - 306.2, 4.85 mV
+     - 60.0, 5.02 mV
+     - 2.4e-867
+     - 126 mV
+     - 3.3e-58
+   * - ff
+     - 273.5, 6.99 mV
+     - 52.2, 4.42 mV
+     - 4.9e-335
+     - 135 mV
+     - 4.2e-229
+   * - sf
+     - 287.5, 6.36 mV
+     - 34.9, 6.99 mV
+     - 1.4e-446
+     - 197 mV
+     - 3.8e-57
+   * - fs
+     - 273.7, 7.95 mV
+     - 38.0, 6.38 mV
+     - 8.2e-260
+     - 185 mV
+     - 2.8e-130
+
+The retention failure probability meets the stretch goal of 1e-6 a bit by a wide margin at every
+corner, because the 0.7 V retention supply leaves 34 to 63 sigma of hold SNM. The probabilities
+lie below the range of a double, so the bench computes them from their logarithm and prints both.
+The largest term at every corner is the write, 16 to 32 sigma from failing. Such
+figures only say that the margins hold with a wide gap, because no Gaussian fit holds that far into
+the tail. The supply at which retention reaches 1e-6 is the more useful figure: at sf the array
+keeps its data down to about 0.2 V.
+
+.. figure:: model_failure.png
+
+   Bit-failure probability of each margin against supply at the five corners, from ``make model``,
+   with the floor of the plot at 1e-40. The dots mark the VDDA at which the retention failure
+   reaches 1e-6 (dashed line).
+
+Self-test controller
+--------------------
+
+``rtl/coorbit_bist.sv`` runs March C- over the 16 words: up(w0); up(r0, w1); up(r1, w0);
+down(r0, w1); down(r1, w0); up(r0). A 0 of the algorithm is a background word and a 1 its
+inverse, and the five backgrounds 0x0000, 0x5555, 0x3333, 0x0F0F and 0x00FF find coupling between
+bits of one word. A run takes 802 cycles (16.04 us at 50 MHz): 160 operations for each background,
+one idle cycle after start and one final compare. Every register is clocked on the falling edge of
+clk, so the macro sees half a period of setup. The word read in one cycle is compared on the next
+falling edge, 10 ns after the macro's rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - input
+     - System clock, also the macro's CLK. Asynchronous reset, active low.
+   * - start
+     - input
+     - Starts a run when the controller is not busy.
+   * - a[3:0], din[15:0], we
+     - output
+     - To the macro's A, DIN and WE, launched on the falling edge of clk.
+   * - dout[15:0]
+     - input
+     - From the macro's DOUT, compared on the falling edge after the read's rising edge.
+   * - busy, done, pass
+     - output
+     - Run state and result. pass is valid while done is high.
+   * - fail_addr[3:0]
+     - output
+     - The first failing address, held until the next start.
+
+The parameter BACKGROUNDS (5 by default) sets how many of the backgrounds a run uses.
+
+Verification
+~~~~~~~~~~~~
+
+The ``bist`` bench (``python3 -m coorbit.bist_bench bench``, Icarus) runs the controller against a
+behavioural model of the macro (``benches/bist/coorbit_macro_model.sv``) with the macro's pins and
+read timing. DOUT turns unknown just after a read's rising edge, bits that stay 1 drop low for
+0.7 ns, and the word settles at t_acc. The model flags a change of A, DIN or WE within 1 ns before
+or 0.5 ns after a rising edge. The bench injects each fault of ``tests/cases/bist/march_faults.txt``
+and compares pass and fail_addr with a plain March C- written out in the bench over its own copy of
+the faulty memory. Every case runs at t_acc of 1.7 ns and of 6 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault class
+     - Cases
+   * - None (fault-free macro)
+     - 1
+   * - Stuck-at 0 and 1
+     - 8
+   * - Transition, cannot rise or cannot fall
+     - 8
+   * - Address decoder: an address reaching another word, no word, or two words
+     - 15
+   * - Inversion, idempotent and state coupling between words, aggressor below and above
+     - 24
+   * - Inversion, idempotent and state coupling between bits of one word
+     - 20
+   * - A start during a run, and a second run after done
+     - 1
+   * - Listed misses: data retention and read-disturb faults
+     - 4
+
+The bench counts 0 failures over 162 cases (81 at each access time). The four listed misses are
+run and reported but not counted, because March C- cannot find them: a cell that loses a stored 1
+after 1,000 cycles is never left that long between a write and a read, and a read that flips the
+cell after returning the right value is always followed by a write. The ``bist_reset`` test drives
+every input at X or random values through reset and finds no unknown or floating output over 392
+samples after reset.
+
+Implementation
+~~~~~~~~~~~~~~
+
+``python3 flow/bist_flow.py`` runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2, seed 1) on the controller at 50 MHz and times the routed design at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time, with a 5% derate on
+cell and net delays and the routed parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Die, core
+     - 140.64 um by 144.90 um, core 100.32 um by 102.06 um
+   * - Standard cells
+     - 479 (62 flip-flops), 6,949 um2
+   * - Worst setup slack, slow and fast
+     - +2.168 ns and +3.142 ns
+   * - Worst hold slack, slow and fast
+     - +0.370 ns and +0.128 ns
+   * - Routing and DRC violations, antenna nets
+     - 0
+   * - Flow time
+     - 87 s on 2 cores
+
+The constraints take the macro's setup and hold on A, DIN and WE as 1 ns each, which covers the
+measured figures in the Timing table, DOUT valid at most 6 ns after the rising edge, and a fifth
+of the period for the chip's logic on start, rst_n and the result outputs. The flow writes one
+parasitic extraction, so both corners are timed on the same wire loads.
+
+Bitcell sizing
+--------------
 
 The sizes below are checked by the stability benches at every corner and by the sizing sweeps
 against supply (``make sweeps``), whose results are recorded in the document Sizing sweeps. The
@@ -304,49 +860,10 @@ every crossing and every row held, so no new project row was needed.
      - 680.0 mV
      - 791.8 mV (at 1.32 V)
 
-At ss and 70 C the access pulse reaches 4.77 ns and WREN 4.98 ns, and PRE_B falls 6.54 ns after
-the rising edge, so the clock's high time must exceed about 6.5 ns there. At 50 MHz it is 10 ns.
-
-Retention power
----------------
-
-In retention the array alone draws what the specification counts, but the periphery stays at VDD
-and draws more. The ``leakage`` bench writes a checkerboard through the pins in 16 cycles, raises
-RET, stops the clock and lowers VDDA to 0.7 V, then averages both supply currents over 200 ns.
-The split by block comes from ``leakage_split``, the same sequence with the macro's blocks placed
-at the top level so that a current probe sits on each block's VDD terminal. Both runs are at ff,
-1.32 V, 70 C.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Supply or block
-     - Current a bit
-   * - VDDA, array at 0.7 V (the specification's figure)
-     - 0.443 nA
-   * - VDD, whole periphery at 1.32 V
-     - 1.584 nA
-   * - Decoder
-     - 0.464 nA
-   * - Control and input latches
-     - 0.451 nA
-   * - Sense stages and output latches
-     - 0.407 nA
-   * - Write drivers
-     - 0.218 nA
-   * - Precharge devices
-     - 0.041 nA
-   * - Total retention power of the macro
-     - 615 nW
-
-The VDDA and VDD figures come from ``leakage`` on the extracted array. The split by block comes
-from ``leakage_split`` on the schematic array, and adds up to that run's periphery figure
-(1.582 nA) within 0.1%. The same split on the extracted array stopped at 2.6 ns, during the
-power-up settling, with "timestep too small" on the clock pin, so it was not repeated. The
-periphery is schematic in both runs, and the two periphery figures differ by 0.2%.
-
-At tt, 1.2 V, 70 C the ``leakage`` bench on the extracted array gives 0.077 nA a bit on VDDA and
-0.239 nA a bit on VDD, 87 nW for the whole macro.
+At ss and 70 C the access pulse reached 4.77 ns and WREN 4.98 ns in the control block's own
+bench, and PRE_B fell 6.54 ns after the rising edge. The first access after an idle clock is a
+little longer, which sets the minimum clock high time of 6.69 ns in the Timing table. At 50 MHz
+the high time is 10 ns.
 
 Clock held high
 ---------------
@@ -357,6 +874,38 @@ latch and restores the precharge whatever CLK does, so DOUT held 0x5555 at every
 errors, sampled every 1 us) and the lowest level of any RBL after the access was 1,320 mV, the full
 supply. The run used the extracted array, and an earlier one on the schematic array gave the same
 figures.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the
+project, rebuilding what it changes, and then reruns the row that must fail. Every patch begins
+by saying that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row that must fail
+     - What the run showed
+   * - ``fault_circuit_model`` (``read_stack_narrow.patch``)
+     - The read stack drawn and netlisted at 0.15 um in place of 0.50 um, in the cell's schematic
+       and the layout script alike. ``make layout`` remakes the GDS, and LVS still matches.
+     - ``read_current``
+     - FAULT_CIRCUIT_MODEL
+   * - ``decoder_shared_row`` (``decoder_shared_row.patch``)
+     - Row 5's select on the wrong predecode line, so two addresses share a row.
+     - ``decoder_select``
+     - FAULT_DECODER
+   * - ``layout_ties`` (``layout_ties.patch``, in ``signoff/coorbit_array.toml``)
+     - The array steps a copy of the cell without its ptap1 in columns 8 to 15.
+     - ``latchup_tie_distance``
+     - FAULT_LAYOUT
+   * - ``fault_logic`` (``bist_wrong_polarity.patch``)
+     - The reads of up(r1, w0) expect the background instead of its inverse.
+     - ``bist_bench``
+     - FAULT_LOGIC
 
 Simulation time
 ---------------

@@ -164,3 +164,32 @@ The planted decoder fault (row 5 on the predecode line of row 4) left one WWL an
 never rise, so the delay measures of those cycles found nothing, and a failed measure voided the
 whole run before the select errors were counted. The delay measures are listed as ones that may
 fail, a missed edge is counted in ``missed_edges``, and the run now prints its select errors.
+
+Access pulse after a short low phase
+------------------------------------
+
+The access timer's node between its long-channel device and the clocked switch (TM) recharges
+only through the long device while CLK is low. At ss, 0 C it sits at 1.01 V after an idle clock
+but at 0.11 V after a 1 ns low phase, so the pulse is 4.13 ns for the first access after idle,
+about 4.0 ns at 50 MHz and 3.10 ns at the minimum low time (``ctrl_timing``). Every access still
+read and wrote correctly at the minimum low time on nominal devices. The timer was not changed,
+because every row runs at 50 MHz, and the datasheet supports 50 MHz and gives the highest
+frequency as a nominal figure. The first access after idle is the longest, and it sets the
+minimum clock high time (6.69 ns at ss, 70 C, against 6.54 ns measured at 50 MHz).
+
+Narrow read stack of the planted fault
+--------------------------------------
+
+The plan expected a read stack at 0.15 um to cut I_read to about a third. The model bench gives
+36.8 uA at ss for the drawn 0.50 um stack and 18.0 uA for 0.15 um, about a half. The cause was
+not analysed further, because the planted fault still fails the 20 uA row at ss. It moves the
+model's access at ss from 1.69 to 3.36 ns against the transistors' 1.70 to 1.91 ns, because t_p
+scales with I_read too.
+
+Clock tree of the self-test controller
+--------------------------------------
+
+With a buffer distance of 100 um the clock tree's root drove all 16 leaf buffers, over the fanout
+limit of 8 in the kit's Liberty. At 50 um every buffer drives 4. The first floorplan also gave a
+core 98.3 um tall, under the 100 um that the power ring needs, because the floorplan snaps core
+edges inward to whole rows. The core edges are now set on rows, sites and both track pitches.

@@ -113,15 +113,19 @@ were read against the built circuit and the sign-off tool's rules.
        would be 0 and the retention failure row would pass falsely.
      - serious
      - The model bench loads the mismatch section itself, seeds each run and fails on a sigma of 0.
-     - Belongs to the model, which is not built yet and is listed in ``signoff/pending``.
+     - ``tests/test_model.py`` (30 equal samples fail), and the model bench at every corner: hold
+       SNM sigma at 0.7 V of 4.85 mV at ss and 4.85 to 7.95 mV over the five corners, below the
+       plan's estimate of 15 to 20 mV and within 1.4 mV of the 100 samples of ``make stability``.
    * - A planted cell fault written in the schematic alone never reaches a simulation of the
        drawn cell, and one in the layout alone is an LVS error, not a circuit slip.
      - serious
      - A circuit fault in a drawn block changes the schematic and the layout script alike and
        its build remakes the GDS. The cell fault that moves the model (read stack at 0.15 um)
        comes with the model.
-     - The decoder fault (``decoder_shared_row``) is in a block that stays schematic. The cell
-       fault is listed in ``signoff/pending`` with the model.
+     - ``fault_circuit_model``: the read stack at 0.15 um in the schematic and the layout script,
+       rebuilt by ``make layout``. LVS still matches in the copy, and I_read falls to 18.0 uA at ss
+       against the 20 uA of ``read_current``. The decoder fault (``decoder_shared_row``) is in a
+       block that stays schematic.
    * - The leakage bench stored its checkerboard with ``.ic`` on inner nodes of the array, which
        do not exist in the flat extracted array.
      - serious
@@ -137,13 +141,15 @@ were read against the built circuit and the sign-off tool's rules.
        only the cell and the array cannot run a macro read.
      - minor
      - The model bench lists every leaf cell.
-     - Belongs to the model, which is not built yet.
+     - The model bench's macro read at all five corners.
    * - DOUT pulses low for about 0.7 ns when a 1 is read after a 1, so a user must know when
        DOUT stops being valid.
      - minor
      - The datasheet gives the output hold time beside the access time.
-     - Belongs to the datasheet's timing table, which comes with the model.
+     - ``ctrl_timing`` at ff: 0.37 ns from the clock edge to the first DOUT change, in the
+       datasheet's Timing table.
    * - Setup and hold of A, DIN, WE and RET are not measured.
      - minor
      - A control-block bench measures them at ss and ff for the datasheet.
-     - Belongs to the datasheet's timing table, which comes with the model.
+     - ``ctrl_timing`` at ss, 0 and 70 C, and at ff. The longest setup is WE's, 0.34 ns at ss, and
+       RET must be held until the access ends (6.62 ns at ss, 70 C).

@@ -135,6 +135,23 @@ def test_power_of_a_known_load(tmp_path):
     assert figures["power_uw"] == pytest.approx(120.0, rel=0.01)
 
 
+def test_energy_of_a_known_load(tmp_path):
+    # 12 kOhm across 1.2 V for one 20 ns cycle is 2.4 pJ
+    code, figures, output = run(benches.power_bench(), tmp_path, supply_ohms="12k")
+    assert code == 0, output
+    assert figures["energy_write_pj"] == pytest.approx(2.4, rel=0.01)
+    assert figures["energy_read_pj"] == pytest.approx(2.4, rel=0.01)
+
+
+def test_energy_windows_follow_the_cycle_kind():
+    bench = benches.power_bench()
+    text = "\n".join(bench.extra_control)
+    for kind, letter in (("write", "W"), ("read", "R")):
+        indices = [int(index) for index in re.findall(rf"let charge_{kind} = charge_{kind} \+ q(\d+)vvdd\b", text)]
+        assert len(indices) == benches.WORDS
+        assert all(bench.cycles[index].kind == letter for index in indices)
+
+
 def test_leakage_of_known_loads(tmp_path):
     # 2.734 MOhm across 0.7 V is 256 nA, 1 nA a bit; 2.344 MOhm across 1.2 V is 2 nA a bit
     code, figures, output = run(benches.leakage_bench(), tmp_path, array_ohms="2.734meg",

@@ -53,23 +53,32 @@ extracted cell, and the last column names the run. Rows marked pending are liste
 | Array read, RWL to the sense switching point (project row) | at most 0.6 ns | 0.262 ns | 0.421 ns (ss) | extracted array | met |
 | LU.b, largest distance from N+ to a substrate tie (project row) | at most 20 um | 3.256 um | | drawn array | met |
 | Wide-line spacing violations, Metal1 to TopMetal2 (project row) | 0 | 0 | | drawn array | met |
-| Model read access against the transistors | within 15% | | | | pending, model not built |
-| Retention bit-failure probability, stretch | below 1e-6 | | | | pending, model not built |
-| March C- bench, reset test, setup and hold slack, routing | | | | | pending, controller not built |
+| Model read access against the transistors | within 15% | 0.0% | 11.4% (sf) | model against extracted array | met |
+| Read current of one cell over the sense swing (project row) | at least 20 uA | 66.3 uA | 36.8 uA (ss) | extracted cell | met |
+| Retention bit-failure probability at 0.7 V, stretch | below 1e-6 a bit | 1.3e-689 | 8.2e-260 (fs) | model | met (stretch) |
+| March C- bench, cases where pass or fail_addr is wrong | 0 | 0 of 162 | | RTL against the macro's behavioural model | met |
+| March C- reset test, unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
+| Controller setup slack at 50 MHz, slow and fast, 5% derate | at least 0 ns | | +2.168 ns (slow) | routed controller | met |
+| Controller hold slack, slow and fast, 5% derate | at least 0 ns | | +0.128 ns (fast) | routed controller | met |
+| Controller routing and DRC violations | 0 | 0 | | routed controller | met |
 
 The worst figures come from a clean-clone run of `.ci/run`, which runs `signoff run` on
-`signoff/coorbit.toml` (SIGNOFF OPEN, every failing item pending) and on `signoff/coorbit_array.toml`
-(SIGNOFF PASS, with zero DRC errors and an LVS match for the cell and the array). The typical
-figures come from `signoff sim signoff/coorbit.toml BENCH --corner tt`, at the row's supply and
-with `--samples 0` for the cell benches. Read SNM equals hold SNM at the same supply, because the
-read stack never touches the storage node. The planted decoder and layout faults each fail their
-row in those runs.
+`signoff/coorbit.toml` and on `signoff/coorbit_array.toml` (with zero DRC errors and an LVS match
+for the cell and the array), and both end in SIGNOFF PASS. The typical figures come from `signoff
+sim signoff/coorbit.toml BENCH --corner tt`, at the row's supply and with `--samples 0` for the
+cell benches. Read SNM equals hold SNM at the same supply, because the read stack never touches
+the storage node. Each of the four planted faults fails its row in those runs. The one open item
+in `signoff/pending` is the project's 30-minute aim for CI, which three recorded runs missed.
 
 ## Using the macro
 
+The datasheet (`doc/datasheet.rst`) is the integrator's document: pins, timing, power, stability,
+the model, the self-test controller, the sizing choices, the layout and the planted faults, each
+figure with the run that made it. In short:
+
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | input | The rising edge starts a self-timed access of about 3 ns at tt. The access ends with the precharge restarting up to 6.5 ns after the edge (ss, 70 C), and the high time must exceed that. |
+| CLK | input | The rising edge starts a self-timed access. The high time must be at least 6.7 ns (ss, 70 C). |
 | A[3:0] | input | Word address, captured at the rising edge. |
 | DIN[15:0] | input | Write data, captured at the rising edge. |
 | WE | input | 1 writes, 0 reads, captured at the rising edge. |
@@ -79,16 +88,16 @@ row in those runs.
 | VDDA | supply | Array, equal to VDD in operation and 0.7 V in retention. |
 | VSS | ground | |
 
-Change the inputs at the falling edge of CLK. For retention, raise RET while CLK is low, lower
-VDDA no earlier than one cycle later, and release RET at least 100 ns after VDDA is back at VDD.
-The datasheet (`doc/datasheet.rst`) gives the circuits, the layout, the sizing choices, the range
-crossings, the retention power and the bench run times.
+Change the inputs at the falling edge of CLK, at 50 MHz. For retention, raise RET while CLK is
+low, lower VDDA no earlier than one cycle later, and release RET at least 100 ns after VDDA is back
+at VDD.
 
 ## Building and testing
 
 The project needs `signoff`, the sign-off tool, installed on the machine, with ngspice, KLayout,
-Magic, Netgen and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. Until
-every item of `signoff/pending` is closed, `signoff run` ends in SIGNOFF OPEN.
+Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`,
+and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed
+off. A run with an item of `signoff/pending` still failing ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
@@ -96,6 +105,9 @@ every item of `signoff/pending` is closed, `signoff run` ends in SIGNOFF OPEN.
 | `make layout` | Draws the cell and the 16 x 16 array into `build/gds/` with KLayout and the kit's PCells. |
 | `make sweeps` | Runs the cell sizing sweeps against supply (about 35 core-minutes, outside CI) and records them in `build/sweeps/` and `doc/sweeps.png`. |
 | `make macro` | Runs the whole macro at the typical corner and plots CLK, RWL0, RBL0, LAT and DOUT0 to `doc/function_tt.png`. |
+| `make model` | Runs the model bench at the five corners at once (about 6 minutes) and draws `doc/model_access.png` and `doc/model_failure.png`. |
+| `make stability` | Runs 100 mismatch samples of each margin at every corner and draws `doc/butterfly.png`. |
+| `signoff sim signoff/coorbit.toml ctrl_timing --corner ss` | Measures setup, hold, clock high and low times and the output hold for the datasheet (about 8 minutes a corner). |
 | `signoff sim signoff/coorbit.toml BENCH --corner tt` | Runs one bench at one corner while designing. |
 
 The Python parts need pytest, NumPy, Matplotlib and the KLayout module from PyPI, which `.ci/run`
@@ -105,8 +117,10 @@ installs.
 |---|---|
 | `cells/` | One hand-written subcircuit a file. `coorbit_array.sp` and `coorbit_macro.sp` are typed out by `cells/gen_netlists.py`. |
 | `layout/` | The layout script of the cell and the array, and the project's own LU.b and wide-line spacing check. |
-| `benches/` | ngspice benches. The whole-macro benches are typed out by `benches/gen_benches.py`. The cell benches, `array_read.sp`, `benches/blocks/` and the sweep decks in `benches/sweeps/` are hand-written. |
-| `coorbit/` | The butterfly SNM measurement, the sizing sweeps and the datasheet plot. |
+| `benches/` | ngspice benches. The whole-macro benches and the model's macro read are typed out by `benches/gen_benches.py`. The cell benches, `array_read.sp`, `benches/blocks/`, `benches/timing/` and the sweep decks in `benches/sweeps/` are hand-written. `benches/bist/` holds the controller's SystemVerilog benches and the macro's behavioural model. |
+| `coorbit/` | The butterfly SNM measurement, the model and its bench, the controller's bench runner, the interface timing bench, the sizing sweeps, the stability table and the datasheet plots. |
+| `rtl/` | The March C- self-test controller. |
+| `flow/` | The OpenROAD flow script and settings of the controller. |
 | `signoff/` | The configuration, the locked limits and the open items. |
 | `tests/` | Unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/`. |
 | `doc/` | Datasheet, sizing sweeps, design review, design notes and the plots. |
