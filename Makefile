@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists layout macro sweeps model stability test unit signoff clean
+.PHONY: all netlists layout macro sweeps model stability cosim test unit signoff clean
 
 all: netlists layout
 
@@ -35,6 +35,13 @@ model: netlists layout
 # 100 mismatch samples of each margin at every corner, and the butterfly plot, outside CI
 stability: netlists layout
 	$(PYTHON) -m coorbit.stability --run --out build/stability
+
+# March C- controller in Icarus against the transistor macro in ngspice, one background, outside CI
+cosim: netlists layout
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/bist_cosim rtl/coorbit_bist.sv benches/cosim/bist_cosim_top.sv
+	signoff sim signoff/coorbit.toml bist_cosim --corner tt --out build/cosim/run
+	$(PYTHON) benches/cosim/check_cosim.py build/cosim/run/spec/bist_cosim/tt/run.log
 
 unit:
 	$(PYTHON) -m pytest -q tests

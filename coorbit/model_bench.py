@@ -129,32 +129,54 @@ class Runner:
         self.count = 0
         self.seconds = 0.0
 
-    def run(self, name, body, vdd, seed=None, mismatch=False):
-        """Run one deck and return its log; any ngspice error fails the bench."""
+    def start(self, name, body, vdd, seed=None, mismatch=False):
+        """Start one deck in ngspice and return its job."""
         deck = "\n".join([f"Coorbit model {name}", header(self.header, vdd, seed, mismatch),
                           f".include {self.netlist}", body, ".end", ""])
         path = os.path.join(self.folder, f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(deck)
-        start = time.monotonic()
+        log = open(os.path.join(self.folder, f"{name}.log"), "w")
         try:
-            result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, capture_output=True,
-                                    text=True, timeout=RUN_SECONDS)
+            process = subprocess.Popen(["ngspice", "-b", path], cwd=self.folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
         except FileNotFoundError as error:
+            log.close()
             raise BenchError("ngspice is not installed") from error
+        return {"name": name, "process": process, "log": log, "start": time.monotonic()}
+
+    def finish(self, job):
+        """Wait for a job and return its log; any ngspice error fails the bench."""
+        name, process = job["name"], job["process"]
+        try:
+            code = process.wait(timeout=max(1.0, RUN_SECONDS - (time.monotonic() - job["start"])))
         except subprocess.TimeoutExpired as error:
+            process.kill()
+            process.wait()
             raise BenchError(f"{name}: ngspice ran past {RUN_SECONDS} s") from error
-        self.seconds += time.monotonic() - start
+        finally:
+            job["log"].close()
+        self.seconds += time.monotonic() - job["start"]
         self.count += 1
-        log = result.stdout + result.stderr
-        with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
-            handle.write(log)
-        if result.returncode != 0:
-            raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+        with open(os.path.join(self.folder, f"{name}.log")) as handle:
+            log = handle.read()
+        if code != 0:
+            raise BenchError(f"{name}: ngspice exited with {code}, see {name}.log")
         for line in log.splitlines():
             if NGSPICE_FAILURES.search(line):
                 raise BenchError(f"{name}: {line.strip()}")
         return log
+
+    def stop(self, job):
+        """End a job that is no longer wanted."""
+        if job["process"].poll() is None:
+            job["process"].kill()
+            job["process"].wait()
+        job["log"].close()
+
+    def run(self, name, body, vdd, seed=None, mismatch=False):
+        """Run one deck and return its log."""
+        return self.finish(self.start(name, body, vdd, seed, mismatch))
 
     def data(self, name):
         return os.path.join(self.folder, name)
@@ -303,8 +325,8 @@ def macro_deck():
     return "\n".join(kept).replace("$ROOT", ROOT)
 
 
-def transistor_access(runner, vdd):
-    log = runner.run("macro_read", macro_deck(), vdd)
+def transistor_access(runner, job):
+    log = runner.finish(job)
     values = parse_figures(log, ["errors", "bit_errors", "reads", "access_ns", "access_rise_ns",
                                  "access_fall_ns"])
     if values["errors"] != 0 or values["reads"] != 3:
@@ -323,6 +345,7 @@ def samples(runner, name, measure):
 
 
 def main():
+    macro_job = None
     try:
         env = environment()
         runner = Runner(env)
@@ -333,6 +356,10 @@ def main():
         if vret not in RETENTION_SUPPLIES:
             raise BenchError(f"the retention supply {vret:g} V is not on the retention grid")
         print(f"model: corner {env['SIGNOFF_CORNER']}, {vdd:g} V, {env['SIGNOFF_TEMP']} C")
+
+        # The macro read takes about as long as all the other runs together, so it runs beside
+        # them as a second ngspice process.
+        macro_job = runner.start("macro_read", macro_deck(), vdd)
 
         # read path at every supply of the grid
         curves = {"supply": [], "dv_mv": [], "i_read_ua": []}
@@ -375,10 +402,13 @@ def main():
         read_margin, hold_margin, write_margin = margins
 
         # transistor read of the whole macro
-        measured = transistor_access(runner, vdd)
+        print("model: waiting for the macro read")
+        measured = transistor_access(runner, macro_job)
         print(f"model: macro read, access {measured['access_ns']:.3f} ns "
               f"(rise {measured['access_rise_ns']:.3f}, fall {measured['access_fall_ns']:.3f})")
     except (BenchError, model.ModelError, OSError) as error:
+        if macro_job is not None:
+            runner.stop(macro_job)
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 
@@ -405,7 +435,7 @@ def main():
     with open(os.path.join(env["SIGNOFF_DIR"], "model.json"), "w") as handle:
         json.dump(record, handle, indent=1)
 
-    print(f"model: {runner.count} ngspice runs in {runner.seconds:.0f} s")
+    print(f"model: {runner.count} ngspice runs, {runner.seconds:.0f} s of ngspice time")
     print(f"model: the largest failure term at the corner is {dominant.name}")
     if ret_supply is None:
         print(f"model: the retention failure passes {RETENTION_TARGET:g} a bit below {vret:g} V")

@@ -880,7 +880,8 @@ Planted faults
 
 Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the
 project, rebuilding what it changes, and then reruns the row that must fail. Every patch begins
-by saying that it is a deliberate test bug.
+by saying that it is a deliberate test bug. The figures come from the fault runs of the
+clean-clone CI run of the commit that added the model, and every fault was caught.
 
 .. list-table::
    :header-rows: 1
@@ -893,19 +894,22 @@ by saying that it is a deliberate test bug.
      - The read stack drawn and netlisted at 0.15 um in place of 0.50 um, in the cell's schematic
        and the layout script alike. ``make layout`` remakes the GDS, and LVS still matches.
      - ``read_current``
-     - FAULT_CIRCUIT_MODEL
+     - I_read 17.98 uA at ss against 20 uA (the lowest of the five corners; the other four stay
+       above 20 uA). In a run of the model bench at ss on the patched copy, the model's access moved
+       from 1.69 to 3.36 ns and the transistors' from 1.70 to 1.91 ns.
    * - ``decoder_shared_row`` (``decoder_shared_row.patch``)
      - Row 5's select on the wrong predecode line, so two addresses share a row.
      - ``decoder_select``
-     - FAULT_DECODER
+     - 4 select errors at tt.
    * - ``layout_ties`` (``layout_ties.patch``, in ``signoff/coorbit_array.toml``)
      - The array steps a copy of the cell without its ptap1 in columns 8 to 15.
      - ``latchup_tie_distance``
-     - FAULT_LAYOUT
+     - The largest distance from N+ to a tie grows from 3.256 um to 34.974 um (LU.b asks 20 um).
    * - ``fault_logic`` (``bist_wrong_polarity.patch``)
      - The reads of up(r1, w0) expect the background instead of its inverse.
      - ``bist_bench``
-     - FAULT_LOGIC
+     - 100 failures: 50 of the 81 cases at each access time, the fault-free macro among them,
+       because the controller then fails a good macro at address 0.
 
 Simulation time
 ---------------
@@ -946,9 +950,10 @@ clock and data edges. A 2 ns output step in place of 1 ns took 3% off (217 s aga
 moved the access figure by 0.4 ps, which is too little to justify changing every bench's time
 grid, so no setting was changed. The extracted array costs about a fifth more per run.
 
-The table below gives the wall-clock seconds of single runs in a clean-clone run of ``.ci/run`` on
-the extracted array, with eight runs sharing eight cores, beside the same runs of the first circuit
-(schematic array with estimated wire loads) in the whole ``signoff run`` that gave its figures.
+The table below gives the wall-clock seconds of single runs in two clean-clone runs of
+``.ci/run`` on the extracted array. The first is the run of the drawn core alone. The second adds
+the model bench, the controller's benches and flow, and the two new planted faults, and one more
+whole-macro simulation ran on the machine beside it, so its macro runs took about a sixth longer.
 
 .. list-table::
    :header-rows: 1
@@ -956,43 +961,58 @@ the extracted array, with eight runs sharing eight cores, beside the same runs o
    * - Bench
      - Cycles
      - Runs
-     - Seconds a run, extracted array
-     - Seconds a run, first circuit
+     - Seconds a run, drawn core
+     - Seconds a run, with the model and controller
    * - ``checkerboard``
      - 64
      - 5
      - 1,374 to 1,437
-     - 1,436 to 1,534
+     - 1,587 to 1,674
    * - ``power``
      - 49
      - 1
      - 1,009
-     - 1,077
+     - 1,202
    * - ``function``
      - 46
      - 1
      - 1,035
-     - 1,055
+     - 1,194
    * - ``retention``
      - 23
      - 5
      - 354 to 396
-     - 391 to 425
+     - 440 to 494
    * - ``access``
      - 11
      - 2
      - 271 and 277 (ss)
-     - 274 and 288 (ss)
+     - 326 and 337 (ss)
    * - ``leakage``
      - 16, then no clock
      - 1
      - 343
-     - 85 (no clock, ``.ic`` on the cells)
+     - 382
+   * - ``model``
+     - 5, and 159 DC runs
+     - 5, and 5 for the planted fault
+     - not built then
+     - 296 to 303
    * - ``decoder_block``
      - 32
      - 1, and 1 for the planted fault
      - 67
-     - not a row then
+     - 80
+   * - ``bist_flow``
+     - logic flow
+     - 1
+     - not built then
+     - 95
+   * - ``bist`` and ``bist_reset``
+     - logic
+     - 1 each
+     - not built then
+     - 9 and under 1
    * - ``read_snm`` and ``hold_snm``
      - DC
      - 1,005
@@ -1004,9 +1024,12 @@ the extracted array, with eight runs sharing eight cores, beside the same runs o
      - about 1
      - about 1
 
-The whole ``.ci/run`` took 33 minutes 12 s of wall time and 224 core-minutes: 29 minutes for the
-spec check of ``signoff/coorbit.toml``, 68 s for its planted fault and about 2.5 minutes for
-``signoff/coorbit_array.toml`` with its DRC, LVS, extraction, array read, rule script and planted
-fault. That is over the 30-minute aim, because the five checkerboards alone take 23 to 24 minutes
-each and start beside the function and power runs. The first circuit's CI took 1,736 s. The aim
-stays written down as unmet in ``signoff/pending``.
+The first run took 33 minutes 12 s of wall time and 224 core-minutes. The second took 53 minutes
+57 s and 281 core-minutes: 37 minutes for the spec check of ``signoff/coorbit.toml``, 12.5 minutes
+for its three planted faults and about 3 minutes for ``signoff/coorbit_array.toml``. The faults run
+after the spec check with two runs at a time, and ``fault_circuit_model`` reruns the model bench
+at all five corners, which took 753 s. The model bench has since been changed to run its macro read
+as a second ngspice process beside its DC runs, which cut one corner from about 5 minutes to
+2 minutes 36 s (``signoff sim signoff/coorbit.toml model --corner ss``) with the same figures.
+The whole run needs more than 240 core-minutes, so on 8 cores it cannot meet the 30-minute aim,
+which stays written down as unmet in ``signoff/pending``, and it stays under 60 minutes.

@@ -254,3 +254,41 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
                                  "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")})
     with pytest.raises(model_bench.BenchError, match="not installed"):
         runner.run("probe", "* empty", 1.2)
+
+
+def fake_ngspice(folder, script):
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+
+
+def runner_in(tmp_path):
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    return model_bench.Runner({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                               "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")})
+
+
+def test_a_stopped_background_run_ends_at_once(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "sleep 60\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    runner = runner_in(tmp_path)
+    job = runner.start("slow", "* empty", 1.2)
+    runner.stop(job)
+    assert job["process"].returncode is not None
+
+
+@pytest.mark.parametrize("script, message", [("echo 'Error: unknown subckt'\n", "unknown subckt"),
+                                             ("echo 'doAnalyses: TRAN:  Timestep too small'\n", "Timestep"),
+                                             ("exit 3\n", "exited with 3")])
+def test_an_ngspice_failure_fails_the_run(tmp_path, monkeypatch, script, message):
+    fake_ngspice(tmp_path, script)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(model_bench.BenchError, match=message):
+        runner_in(tmp_path).run("probe", "* empty", 1.2)
+
+
+def test_a_clean_run_returns_its_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "echo 'errors = 0.0000000000e+00'\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    assert "errors = 0" in runner_in(tmp_path).run("probe", "* empty", 1.2)

@@ -107,6 +107,7 @@ off. A run with an item of `signoff/pending` still failing ends in SIGNOFF OPEN.
 | `make macro` | Runs the whole macro at the typical corner and plots CLK, RWL0, RBL0, LAT and DOUT0 to `doc/function_tt.png`. |
 | `make model` | Runs the model bench at the five corners at once (about 6 minutes) and draws `doc/model_access.png` and `doc/model_failure.png`. |
 | `make stability` | Runs 100 mismatch samples of each margin at every corner and draws `doc/butterfly.png`. |
+| `make cosim` | Runs the March C- controller in Icarus against the transistor macro in ngspice through d_cosim, for one background at tt (outside CI, more than an hour). |
 | `signoff sim signoff/coorbit.toml ctrl_timing --corner ss` | Measures setup, hold, clock high and low times and the output hold for the datasheet (about 8 minutes a corner). |
 | `signoff sim signoff/coorbit.toml BENCH --corner tt` | Runs one bench at one corner while designing. |
 
@@ -117,7 +118,7 @@ installs.
 |---|---|
 | `cells/` | One hand-written subcircuit a file. `coorbit_array.sp` and `coorbit_macro.sp` are typed out by `cells/gen_netlists.py`. |
 | `layout/` | The layout script of the cell and the array, and the project's own LU.b and wide-line spacing check. |
-| `benches/` | ngspice benches. The whole-macro benches and the model's macro read are typed out by `benches/gen_benches.py`. The cell benches, `array_read.sp`, `benches/blocks/`, `benches/timing/` and the sweep decks in `benches/sweeps/` are hand-written. `benches/bist/` holds the controller's SystemVerilog benches and the macro's behavioural model. |
+| `benches/` | ngspice benches. The whole-macro benches and the model's macro read are typed out by `benches/gen_benches.py`. The cell benches, `array_read.sp`, `benches/blocks/`, `benches/timing/` and the sweep decks in `benches/sweeps/` are hand-written. `benches/bist/` holds the controller's SystemVerilog benches and the macro's behavioural model, and `benches/cosim/` the co-simulation of the controller with the transistor macro. |
 | `coorbit/` | The butterfly SNM measurement, the model and its bench, the controller's bench runner, the interface timing bench, the sizing sweeps, the stability table and the datasheet plots. |
 | `rtl/` | The March C- self-test controller. |
 | `flow/` | The OpenROAD flow script and settings of the controller. |
