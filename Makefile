@@ -39,7 +39,7 @@ stability: netlists layout
 # March C- controller in Icarus against the transistor macro in ngspice, one background, outside CI
 cosim: netlists layout
 	mkdir -p build/cosim
-	iverilog -g2012 -o build/cosim/bist_cosim rtl/coorbit_bist.sv benches/cosim/bist_cosim_top.sv
+	iverilog -g2012 -s bist_cosim_top -o build/cosim/bist_cosim benches/cosim/bist_cosim_top.sv rtl/coorbit_bist.sv
 	signoff sim signoff/coorbit.toml bist_cosim --corner tt --out build/cosim/run
 	$(PYTHON) benches/cosim/check_cosim.py build/cosim/run/spec/bist_cosim/tt/run.log
 

@@ -588,6 +588,38 @@ measured figures in the Timing table, DOUT valid at most 6 ns after the rising e
 of the period for the chip's logic on start, rst_n and the result outputs. The flow writes one
 parasitic extraction, so both corners are timed on the same wire loads.
 
+Controller against the transistor macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make cosim`` runs the controller in Icarus inside ngspice (the XSPICE d_cosim model) against the
+whole transistor macro, with the extracted array, at tt, 1.2 V, 27 C, for the background 0x0000
+(``BACKGROUNDS = 1``). Bridges with 100 ps of delay stand for the chip's logic: the clock reaches
+the controller through an ADC bridge, and a, din and we leave it through DAC bridges with 200 ps
+edges, then 1 kOhm and 10 fF to the macro's pins. Each DOUT carries 20 fF and returns through an
+ADC bridge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Result
+     - pass, done, fail_addr 0, no status bit away from its rails
+   * - Run length
+     - 161 cycles from start to done (3.27 us)
+   * - Pins launched after the falling edge
+     - 0.31 ns, leaving 9.69 ns of setup
+   * - DOUT bits checked at the compare edges
+     - 2,400, none away from its rails
+   * - Slowest DOUT bit on the first read of ones
+     - 1.03 ns after the rising edge, 8.97 ns before the compare edge
+   * - Wall time
+     - 112 minutes, one ngspice thread, with other runs on the machine
+
+The figures come from one run of ``signoff sim signoff/coorbit.toml bist_cosim --corner tt`` and
+``benches/cosim/check_cosim.py`` on its log, which passes only if every figure is printed once
+with its expected value.
+
 Bitcell sizing
 --------------
 
@@ -1028,8 +1060,11 @@ The first run took 33 minutes 12 s of wall time and 224 core-minutes. The second
 57 s and 281 core-minutes: 37 minutes for the spec check of ``signoff/coorbit.toml``, 12.5 minutes
 for its three planted faults and about 3 minutes for ``signoff/coorbit_array.toml``. The faults run
 after the spec check with two runs at a time, and ``fault_circuit_model`` reruns the model bench
-at all five corners, which took 753 s. The model bench has since been changed to run its macro read
-as a second ngspice process beside its DC runs, which cut one corner from about 5 minutes to
-2 minutes 36 s (``signoff sim signoff/coorbit.toml model --corner ss``) with the same figures.
-The whole run needs more than 240 core-minutes, so on 8 cores it cannot meet the 30-minute aim,
-which stays written down as unmet in ``signoff/pending``, and it stays under 60 minutes.
+at all five corners, which took 753 s. The model bench was then changed to run its macro read as a
+second ngspice process beside its DC runs, which cut one corner from about 5 minutes to 2 minutes
+36 s (``signoff sim signoff/coorbit.toml model --corner ss``) with the same figures. A third
+clean-clone run, of that change, took 47 minutes 5 s and 301 core-minutes with every figure
+unchanged: the model bench took 171 to 188 s a corner, the planted faults 427 s, and the five
+checkerboards 1,689 to 1,764 s, beside the co-simulation for its first minutes. The whole run needs
+more than 240 core-minutes, so on 8 cores it cannot meet the 30-minute aim, which stays written
+down as unmet in ``signoff/pending``, and it stays under 60 minutes.
