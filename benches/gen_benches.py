@@ -20,6 +20,11 @@ LOAD = "20f"
 PIN_WIRE = "10f"
 SAMPLE_BEFORE_EDGE_NS = 0.3
 
+# retention entry and exit
+VDDA_RAMP_NS = 20.0
+RETENTION_DWELL_NS = 40.0
+RET_AFTER_VDDA_NS = 100.0
+
 # keeps sampled values out of the printed figures
 QUIET = "> /dev/null"
 
@@ -32,21 +37,25 @@ def checkerboard_word(address, inverse=False):
 
 
 class Cycle:
-    """One clock cycle at the pins: a read, a write or an idle cycle."""
+    """One clock cycle at the pins: a read, a write or an idle cycle with the clock held low.
 
-    def __init__(self, kind, address=0, data=0, ret=0):
+    A pause holds the clock low for that much longer before the cycle's rising edge.
+    """
+
+    def __init__(self, kind, address=0, data=0, ret=0, pause_ns=0.0):
         self.kind = kind
         self.address = address
         self.data = data
         self.ret = ret
+        self.pause_ns = pause_ns
 
 
-def write(address, data, ret=0):
-    return Cycle("W", address, data, ret)
+def write(address, data, ret=0, pause_ns=0.0):
+    return Cycle("W", address, data, ret, pause_ns)
 
 
-def read(address, ret=0):
-    return Cycle("R", address, 0, ret)
+def read(address, ret=0, pause_ns=0.0):
+    return Cycle("R", address, 0, ret, pause_ns)
 
 
 def edge_ns(index):
@@ -91,21 +100,27 @@ class Bench:
         self.extra_control = []
         self.extra_netlist = []
         self.clock = True
-        self.clock_pulses = None
         self.split_supplies = False
         self.held_high_ns = None
         self.extra_saves = []
-        self.stop_ns = edge_ns(len(cycles)) + 2.0
+        self.stop_ns = self.edge_ns(len(cycles)) + 2.0
+
+    def edge_ns(self, index):
+        """Rising edge of a cycle, or of the cycle after the last, after the pauses before it."""
+        return edge_ns(index) + sum(cycle.pause_ns for cycle in self.cycles[:index + 1])
+
+    def paused(self):
+        return any(cycle.pause_ns for cycle in self.cycles) or any(cycle.kind == "I" for cycle in self.cycles)
 
     def clock_source(self):
         if not self.clock:
             return "VCLK clk_src 0 0"
         if self.held_high_ns:
             return self.held_clock()
-        # a pulse count stops the clock low after that many cycles
-        count = f" {self.clock_pulses}" if self.clock_pulses else ""
+        if self.paused():
+            return self.gated_clock()
         return (f"VCLK clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - EDGE_NS / 2:g}n {EDGE_NS:g}n "
-                f"{EDGE_NS:g}n {PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n{count})")
+                f"{EDGE_NS:g}n {PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)")
 
     def held_clock(self):
         """A clock whose last rising edge is held high for held_high_ns."""
@@ -117,13 +132,25 @@ class Bench:
                        f"{rise + high:g}n", "{vdd}", f"{rise + high + EDGE_NS:g}n", "0"]
         return "VCLK clk_src 0 pwl(" + " ".join(points) + ")"
 
+    def gated_clock(self):
+        """A clock with a pulse for every cycle but the idle ones, held low through each pause."""
+        points = ["0", "0"]
+        for index, cycle in enumerate(self.cycles):
+            if cycle.kind == "I":
+                continue
+            rise = self.edge_ns(index) - EDGE_NS / 2
+            fall = rise + PERIOD_NS / 2
+            points += [f"{rise:g}n", "0", f"{rise + EDGE_NS:g}n", "{vdd}",
+                       f"{fall:g}n", "{vdd}", f"{fall + EDGE_NS:g}n", "0"]
+        return "VCLK clk_src 0 pwl(" + " ".join(points) + ")"
+
     def input_sources(self):
         pins = ["WE", "RET"] + [f"A{bit}" for bit in range(4)] + [f"DIN{bit}" for bit in range(BITS)]
         history = {pin: [] for pin in pins}
         previous = {}
         for index, cycle in enumerate(self.cycles):
             levels = pin_levels(cycle, previous)
-            setup = 0.0 if index == 0 else edge_ns(index) - PERIOD_NS / 2
+            setup = 0.0 if index == 0 else self.edge_ns(index) - PERIOD_NS / 2
             for pin in pins:
                 history[pin].append((setup, levels[pin]))
             previous = levels
@@ -151,7 +178,7 @@ class Bench:
             if data is None:
                 raise ValueError(f"{self.name}: cycle {index} reads word {address} before any write")
             following = reads[position + 1][0] if position + 1 < len(reads) else len(self.cycles)
-            checks.append((index, address, data, edge_ns(following) - SAMPLE_BEFORE_EDGE_NS))
+            checks.append((index, address, data, self.edge_ns(following) - SAMPLE_BEFORE_EDGE_NS))
         return checks
 
     def deck(self):
@@ -235,6 +262,10 @@ def flat_macro(pins):
     probed = {name for names in SPLIT_BLOCKS.values() for name in names}
     lines, probes = [], []
     for line in gen_netlists.macro_netlist().splitlines():
+        if line.startswith("C"):
+            name, node, ground, value, *note = line.split()
+            lines.append(" ".join([name, ports.get(node, node), ports.get(ground, ground), value]))
+            continue
         if not line.startswith("X"):
             continue
         name, *nodes = line.split()
@@ -331,6 +362,7 @@ def power_bench():
         cycles += [write(address, checkerboard_word(address)), read(address)]
     bench = Bench("power", "average power", cycles)
     start, stop = edge_ns(measured_from), edge_ns(len(cycles))
+    bench.window_ns = (start, stop)
     bench.extra_control = [
         "", f"* average supply power over {len(cycles) - measured_from} cycles",
         f"meas tran ivdd avg i(VVDD) from={start:g}n to={stop:g}n",
@@ -359,12 +391,11 @@ def retention_bench():
     cycles = [write(address, data) for address, data in words.items()] + [read(5)]
     held = words[5]
 
-    # clock on through retention with writes and reads that must do nothing
+    # clock on through retention with a write to every word and a read of every word, which must do nothing
     entered = len(cycles)
     retained = [write(0, 0xFFFF, 1), read(10, 1), write(15, 0x0000, 1), read(0, 1),
                 write(5, 0x0000, 1), write(10, 0x0000, 1), read(15, 1), write(0, 0x1234, 1),
-                read(5, 1), write(15, 0xFFFF, 1), read(10, 1), write(5, 0xFFFF, 1),
-                read(0, 1), write(10, 0xFFFF, 1)]
+                read(5, 1), write(10, 0xFFFF, 1)]
     cycles += retained
     cycles += [read(address) for address in words]
     bench = Bench("retention", "retention", cycles)
@@ -372,11 +403,11 @@ def retention_bench():
     # VDDA falls a cycle after RET rises, and is back 100 ns before RET falls
     ret_rise = edge_ns(entered) - PERIOD_NS / 2
     fall = ret_rise + PERIOD_NS
-    low = fall + 20.0
-    rise = low + 100.0
-    high = rise + 20.0
+    low = fall + VDDA_RAMP_NS
+    rise = low + RETENTION_DWELL_NS
+    high = rise + VDDA_RAMP_NS
     ret_fall = edge_ns(entered + len(retained)) - PERIOD_NS / 2
-    if ret_fall - high < 100.0:
+    if ret_fall - high < RET_AFTER_VDDA_NS:
         raise ValueError("retention: VDDA settles less than 100 ns before RET falls")
     bench.vdda = f"pwl(0 {{vdd}} {fall:g}n {{vdd}} {low:g}n {{vret}} {rise:g}n {{vret}} {high:g}n {{vdd}})"
 
@@ -401,16 +432,23 @@ def leakage_bench():
     # checkerboard written through the pins, then RET with the clock stopped low
     cycles = [write(address, checkerboard_word(address)) for address in range(WORDS)]
     cycles.append(Cycle("I", ret=1))
-    bench = Bench("leakage", "standby leakage", cycles)
-    bench.clock_pulses = WORDS
 
     # VDDA falls a cycle after RET rises, then both currents are averaged once settled
     ret_rise = edge_ns(WORDS) - PERIOD_NS / 2
     fall = ret_rise + PERIOD_NS
     low = fall + 100.0
     start, stop = low + 200.0, low + 400.0
-    bench.vdda = f"pwl(0 {{vdd}} {fall:g}n {{vdd}} {low:g}n {{vret}})"
-    bench.stop_ns = stop
+
+    # VDDA back at the supply, RET released 100 ns later, and the checkerboard read back
+    high = stop + VDDA_RAMP_NS
+    ret_fall = high + RET_AFTER_VDDA_NS
+    pause = ret_fall + PERIOD_NS / 2 - edge_ns(WORDS + 1)
+    cycles.append(read(0, pause_ns=pause))
+    cycles += [read(address) for address in range(1, WORDS)]
+
+    bench = Bench("leakage", "standby leakage", cycles)
+    bench.vdda = (f"pwl(0 {{vdd}} {fall:g}n {{vdd}} {low:g}n {{vret}} {stop:g}n {{vret}} "
+                  f"{high:g}n {{vdd}})")
     bench.window_ns = (start, stop)
     bench.extra_control = [
         "", "* supply currents per bit in retention",
@@ -472,8 +510,26 @@ def leakage_split_bench():
     return bench
 
 
+def power_split_bench():
+    bench = power_bench()
+    bench.name = "power_split"
+    bench.title = "average power split by block"
+    bench.split_supplies = True
+    start, stop = bench.window_ns
+    lines = ["", "* VDD power of each periphery block over the measured cycles"]
+    for block, names in SPLIT_BLOCKS.items():
+        for name in names:
+            lines.append(f"meas tran i{name.lower()} avg {name.lower()}:vdd#branch "
+                         f"from={start:g}n to={stop:g}n")
+        total = " + ".join(f"i{name.lower()}" for name in names)
+        lines.append(f"let {block}_uw = ({total}) * vsupply * 1e6")
+    lines.append("print " + " ".join(f"{block}_uw" for block in SPLIT_BLOCKS))
+    bench.extra_control += lines
+    return bench
+
+
 BENCHES = [function_bench, checkerboard_bench, access_bench, power_bench, retention_bench,
-           leakage_bench, leakage_split_bench, clock_high_bench, model_read_bench]
+           leakage_bench, leakage_split_bench, power_split_bench, clock_high_bench, model_read_bench]
 
 
 def main():

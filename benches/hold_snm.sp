@@ -5,9 +5,11 @@ xcell wwl rwl wbl wblb rbl vdda 0 coorbit_cell
 vdda vdda 0 {vdd}
 
 * wordline and bitline drivers
+* The periphery keeps its supply while the array holds at a lower one, so the
+* precharged RBL sits at the periphery's highest supply, 1.32 V.
 vrwl rwl_source 0 0
 rrwl rwl_source rwl 1k
-vrbl rbl_source 0 {vdd}
+vrbl rbl_source 0 1.32
 rrbl rbl_source rbl 1k
 vwwl wwl_source 0 0
 rwwl wwl_source wwl 1k

@@ -16,70 +16,117 @@ rwbl wbl_source wbl 1k
 vwblb wblb_source 0 0
 rwblb wblb_source wblb 1k
 
-* Q is held by a source, and the current the cell returns into it is zero
-* exactly at the cell's equilibria (its N-curve).
+* The node that the write raises is held by a source, and the current that
+* the cell returns into it is zero exactly at the cell's equilibria (its
+* N-curve). The other node's resistor is switched to 1e18 Ohm to release it.
 vforce_q force_q 0 0
 rforce_q force_q xcell.q 1m
+vforce_qb force_qb 0 0
+rforce_qb force_qb xcell.qb 1e18
 
 .csparam supply={vdd}
 .csparam half={vdd/2}
 
 .control
-* The cell counts as written when it has no equilibrium with Q at or below
-* vdd/2, which is when the current into the source stays positive from
-* -50 mV to vdd/2. At -50 mV the cell always pushes Q up.
 * Vectors made before the first sweep live in the const plot and stay
 * visible to every later sweep, so the search keeps its state in them.
 let missed = 1000 * ($&supply + 1)
 let wbl_mv = missed
+let wbl1_mv = missed
+let wbl0_mv = missed
+let figure = missed
 let held = 0
-let at_zero = 0
-let at_supply = 0
+let wrote = 0
+let kept = 0
 let low = 0
-let high = $&supply
+let high = 0
 let middle = 0
 
-* check the stored 0 with the wordline off
-dc vforce_q -50m $&half 1m
-let held = vecmin(i(vforce_q)) lt 0
-
-* raise the wordline and check both ends of the search
-alter vwwl dc = $&supply
-dc vforce_q -50m $&half 1m
-let at_zero = vecmin(i(vforce_q)) gt 0
-alter vwbl dc = $&supply
-dc vforce_q -50m $&half 1m
-let at_supply = vecmin(i(vforce_q)) gt 0
-
-* Bisect for the lowest WBL that writes, 12 steps of the supply range.
-* Each step is a static sweep because a slow transient ramp stopped with
-* "timestep too small" at the flip in about one sample in a thousand.
-repeat 12
-  let middle = (low + high) / 2
-  alter vwbl dc = $&middle
-  dc vforce_q -50m $&half 1m
-  if vecmin(i(vforce_q)) gt 0
-    let high = middle
+* The cell counts as written when it has no equilibrium with the raised node
+* at or below vdd/2, which is when the current into its source stays positive
+* from -50 mV to vdd/2. At -50 mV the cell always pushes the node up.
+*
+* Each sample searches the write of a 1 (Q rises, WBL raised) and the write of
+* a 0 (QB rises, WBLB raised) and keeps the higher level.
+foreach write 1 0
+  if $write eq 1
+    set node = q
+    set released = qb
+    set bitline = wbl
   else
-    let low = middle
+    set node = qb
+    set released = q
+    set bitline = wblb
   end
-end
-let wbl_mv = 1000 * high
 
-* Print vdd + 1 V, a level outside the search, for a cell that loses its 0
-* with the wordline alone or cannot be written, so that the figure fails.
-if held eq 0
-  echo "write_ability: the cell has no stored 0 with the wordline off"
-  let wbl_mv = missed
+  * hold the node that the write raises
+  alter rforce_$released = 1e18
+  alter rforce_$node = 1m
+  alter vwwl dc = 0
+  alter v$bitline dc = 0
+
+  * check the stored 0 with the wordline off
+  dc vforce_$node -50m $&half 5m
+  let held = vecmin(i(vforce_$node)) lt 0
+
+  * Bisect for the lowest bitline level that writes, 10 steps of the supply
+  * (1.05 mV at 1.08 V). Each step is a static sweep, because a slow transient
+  * ramp stopped with "timestep too small" at the flip. At the flip the
+  * current's minimum is a narrow dip within 10 mV of 0 V, and a 5 mV grid
+  * reads the level at most 0.4 mV low.
+  alter vwwl dc = $&supply
+  let low = 0
+  let high = $&supply
+  let wrote = 0
+  let kept = 0
+  repeat 10
+    let middle = (low + high) / 2
+    alter v$bitline dc = $&middle
+    dc vforce_$node -50m $&half 5m
+    if vecmin(i(vforce_$node)) gt 0
+      let high = middle
+      let wrote = 1
+    else
+      let low = middle
+      let kept = 1
+    end
+  end
+  let figure = 1000 * high
+
+  * The bitline drives only its tail's gate, so a level that writes also
+  * writes at every higher level. Each end of the search is simulated only
+  * when the bisection never left it. A cell that the wordline alone writes,
+  * or that is never written, gets vdd + 1 V, a level outside the search, so
+  * that the figure fails.
+  if kept eq 0
+    alter v$bitline dc = 0
+    dc vforce_$node -50m $&half 5m
+    if vecmin(i(vforce_$node)) gt 0
+      echo "write_ability: write of $write, the wordline alone writes the cell"
+      let figure = missed
+    end
+  end
+  if wrote eq 0
+    alter v$bitline dc = $&supply
+    dc vforce_$node -50m $&half 5m
+    if vecmin(i(vforce_$node)) le 0
+      echo "write_ability: write of $write, $bitline at vdd does not write the cell"
+      let figure = missed
+    end
+  end
+
+  * fail a cell without a stored 0 too
+  if held eq 0
+    echo "write_ability: write of $write, the cell has no stored 0 with the wordline off"
+    let figure = missed
+  end
+  let wbl{$write}_mv = figure
+  alter v$bitline dc = 0
 end
-if at_zero eq 1
-  echo "write_ability: the wordline alone writes the cell"
-  let wbl_mv = missed
-end
-if at_supply eq 0
-  echo "write_ability: WBL at vdd does not write the cell"
-  let wbl_mv = missed
-end
+
+let wbl_mv = max(wbl1_mv, wbl0_mv)
+echo "wbl1_mv = $&wbl1_mv"
+echo "wbl0_mv = $&wbl0_mv"
 echo "wbl_mv = $&wbl_mv"
 .endc
 

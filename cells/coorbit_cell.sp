@@ -11,7 +11,7 @@ XMNR QB Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u     $ same as MNL
 * write path, bitline-gated tails
 XMAL Q WWL XL VSS sg13_lv_nmos w=0.15u l=0.13u     $ minimum, the tail in series sets the write strength
 XMAR QB WWL XR VSS sg13_lv_nmos w=0.15u l=0.13u    $ same as MAL
-XMTL XL WBLB VSS VSS sg13_lv_nmos w=0.30u l=0.13u  $ top of the planned range; 0.15 um missed the 930 mV write-ability limit at sf, 0 C
+XMTL XL WBLB VSS VSS sg13_lv_nmos w=0.30u l=0.13u  $ 0.15 um leaves 3.7 sigma of write-ability with these pull-ups, 0.30 um 6.4 sigma
 XMTR XR WBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u   $ same as MTL
 
 * decoupled read stack

@@ -1,6 +1,6 @@
 * Coorbit control and input latches
 
-.subckt coorbit_ctrl CLK A0 A1 A2 A3 WE RET DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 RDEN WREN PRE_B LAT VDD VSS
+.subckt coorbit_ctrl CLK A0 A1 A2 A3 WE RET DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 RDEN WREN PRE_B LAT VDD VSS params: wire_ck=wire_not_given wire_ckb=wire_not_given wire_den=wire_not_given wire_denb=wire_not_given
 
 * clock pair
 XMPC1 CKB CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u      $ CKB rising is not critical
@@ -131,5 +131,13 @@ XMNW3 WRENB ACC WN VSS sg13_lv_nmos w=0.60u l=0.13u     $ series pair drives the
 XMNW4 WN WROK VSS VSS sg13_lv_nmos w=0.60u l=0.13u      $ same as MNW3
 XMPW5 WREN WRENB VDD VDD sg13_lv_pmos w=2.00u l=0.13u   $ decoder gates, 16 write drivers and wire, about 46 fF
 XMNW5 WREN WRENB VSS VSS sg13_lv_nmos w=1.00u l=0.13u   $ half the PMOS width
+
+* wire on the clock pair and the DIN latch enables
+* Every instance must give the values, from the macro's floorplan. The default is an undefined
+* name, so an instance without them stops ngspice rather than running with no wire.
+CWCK CK VSS {wire_ck}
+CWCKB CKB VSS {wire_ckb}
+CWDEN DEN VSS {wire_den}
+CWDENB DENB VSS {wire_denb}
 
 .ends coorbit_ctrl

@@ -1,6 +1,6 @@
 * Coorbit row decoder and wordline drivers
 
-.subckt coorbit_decoder AQ0 AQ1 AQ2 AQ3 RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS
+.subckt coorbit_decoder AQ0 AQ1 AQ2 AQ3 RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS params: wire_p0_0=wire_not_given wire_p0_1=wire_not_given wire_p0_2=wire_not_given wire_p0_3=wire_not_given wire_p1_0=wire_not_given wire_p1_1=wire_not_given wire_p1_2=wire_not_given wire_p1_3=wire_not_given
 
 * address complements
 XMPI0 AB0 AQ0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u        $ drives two predecode gates
@@ -65,5 +65,17 @@ XROW12 P0_0 P1_3 RDEN WREN RWL12 WWL12 VDD VSS coorbit_wordline
 XROW13 P0_1 P1_3 RDEN WREN RWL13 WWL13 VDD VSS coorbit_wordline
 XROW14 P0_2 P1_3 RDEN WREN RWL14 WWL14 VDD VSS coorbit_wordline
 XROW15 P0_3 P1_3 RDEN WREN RWL15 WWL15 VDD VSS coorbit_wordline
+
+* wire on the predecode lines
+* Every instance must give the values, from the macro's floorplan. The default is an undefined
+* name, so an instance without them stops ngspice rather than running with no wire.
+CWP0_0 P0_0 VSS {wire_p0_0}
+CWP0_1 P0_1 VSS {wire_p0_1}
+CWP0_2 P0_2 VSS {wire_p0_2}
+CWP0_3 P0_3 VSS {wire_p0_3}
+CWP1_0 P1_0 VSS {wire_p1_0}
+CWP1_1 P1_1 VSS {wire_p1_1}
+CWP1_2 P1_2 VSS {wire_p1_2}
+CWP1_3 P1_3 VSS {wire_p1_3}
 
 .ends coorbit_decoder

@@ -28,7 +28,7 @@ XMNK2 MB LATB NK VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum keeper
 XMNK1 NK M VSS VSS sg13_lv_nmos w=0.15u l=0.13u     $ same as MNK2
 
 * output driver
-XMPD DOUT MB VDD VDD sg13_lv_pmos w=1.20u l=0.13u   $ 20 fF in about 0.1 ns at tt
-XMND DOUT MB VSS VSS sg13_lv_nmos w=0.60u l=0.13u   $ half the PMOS width
+XMPD DOUT MB VDD VDD sg13_lv_pmos w=0.80u l=0.13u   $ 20 fF in about 0.15 ns at tt; 1.2 um cost 0.7 uW of the power row
+XMND DOUT MB VSS VSS sg13_lv_nmos w=0.40u l=0.13u   $ half the PMOS width
 
 .ends coorbit_sense

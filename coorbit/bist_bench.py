@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 import sys
-import threading
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -19,7 +18,6 @@ RUNS = os.path.join(ROOT, "build", "bist")
 
 # the slowest measured access and the macro's limit
 ACCESS_TIMES_NS = (1.7, 6.0)
-WALL_SECONDS = 600
 
 CASE_LINE = re.compile(r"case (\d+) (\S+) (ok|miss|failed): (\S.*)")
 RESULT_LINE = re.compile(r"result ([a-z_]+) (\d+)")
@@ -108,26 +106,22 @@ def compile_bench(folder, top, sources, parameters=()):
     for source in sources:
         if not os.path.isfile(source):
             raise BenchError(f"missing source {source}")
-    result = subprocess.run(command, capture_output=True, text=True, timeout=WALL_SECONDS)
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         sys.stdout.write(result.stdout + result.stderr)
         raise BenchError(f"iverilog failed on {top} (exit {result.returncode})")
     return output
 
 
-def simulate(folder, compiled, arguments=(), wall_seconds=WALL_SECONDS):
-    """Run vvp, echo its lines as they come, and return them."""
+def simulate(folder, compiled, arguments=()):
+    """Run vvp, echo its lines as they come, and return them.
+
+    The benches bound themselves with a watchdog on clock cycles, which ends vvp
+    through $fatal.
+    """
     vvp = tool("vvp")
     process = subprocess.Popen([vvp, "-n", compiled, *arguments], cwd=folder, text=True,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    expired = threading.Event()
-
-    def stop():
-        expired.set()
-        process.kill()
-
-    timer = threading.Timer(wall_seconds, stop)
-    timer.start()
     lines = []
     try:
         for line in process.stdout:
@@ -135,13 +129,11 @@ def simulate(folder, compiled, arguments=(), wall_seconds=WALL_SECONDS):
             print(f"sim: {line.rstrip()}", flush=True)
         process.wait()
     finally:
-        timer.cancel()
         with open(os.path.join(folder, os.path.basename(compiled) + ".log"), "w") as handle:
             handle.writelines(lines)
-    if expired.is_set():
-        raise BenchError(f"vvp ran longer than {wall_seconds} s")
     if process.returncode != 0:
-        raise BenchError(f"vvp exited with {process.returncode}")
+        fatal = [line.strip() for line in lines if line.startswith("FATAL")]
+        raise BenchError(f"vvp exited with {process.returncode}" + (f": {fatal[0]}" if fatal else ""))
     return lines
 
 
@@ -197,14 +189,14 @@ def main(argv=None):
     os.makedirs(folder, exist_ok=True)
 
     try:
-        version = subprocess.run([tool("iverilog"), "-V"], capture_output=True, text=True,
-                                 timeout=60).stdout.splitlines()
+        version = subprocess.run([tool("iverilog"), "-V"], capture_output=True,
+                                 text=True).stdout.splitlines()
         print(f"bist: {version[0] if version else 'iverilog gave no version'}", flush=True)
         if args.mode == "bench":
             figures = run_bench(folder, args.cases, args.access_times)
         else:
             figures = run_reset(folder)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError) as error:
         print(f"bist: error: {error}", file=sys.stderr)
         return 1
 

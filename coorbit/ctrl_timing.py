@@ -34,7 +34,10 @@ BAND = 0.1
 
 STEPS = 8
 WORKERS = 2
-RUN_TIMEOUT_S = 900
+
+# ngspice stops a run at this many accepted time points, about ten times the longest run (the
+# 50 MHz sequence takes about 2,000 at tt)
+POINT_LIMIT = 20000
 
 # brackets as (passing offset, failing offset) of the input edge from the clock edge, in ns
 SETUP_BRACKET = (-2.0, 1.0)
@@ -57,6 +60,7 @@ FATAL = re.compile(
     re.IGNORECASE,
 )
 
+STOPPED = re.compile(r"simulation interrupted", re.IGNORECASE)
 SINGULAR = re.compile(r"^Warning: singular matrix:", re.IGNORECASE)
 GMIN_DONE = re.compile(r"^Note: Dynamic gmin stepping completed", re.IGNORECASE)
 
@@ -152,16 +156,22 @@ def deck(plan, header, netlist):
         f".save {vectors}",
         f".tran {STEP_NS}n {plan.stop:.4f}n 0 {MAX_STEP_NS}n",
         "",
+    ]
+    lines += control(vectors)
+    lines += ["", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def control(vectors):
+    return [
         ".control",
+        f"stop after {POINT_LIMIT}",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata waves.dat {vectors}",
         ".endc",
-        "",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 # waveforms
@@ -248,14 +258,14 @@ def check_log(text):
             raise TimingError(f"ngspice reported: {line.strip()}")
 
 
-def simulate(folder, plan, header, netlist):
-    """Run one plan in its own folder and return its waveforms."""
+def run_deck(folder, text):
+    """Run one deck in ngspice in its own folder; any error or a stopped run fails."""
     os.makedirs(folder, exist_ok=True)
     for name in ("waves.dat", "run.log"):
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck(plan, header, netlist))
+        handle.write(text)
 
     # Name the kit for its .spiceinit, whose OSDI paths use $PDK_ROOT/$PDK.
     environment = dict(os.environ, PDK="ihp-sg13g2")
@@ -264,17 +274,22 @@ def simulate(folder, plan, header, netlist):
         with open(log_path, "w") as log:
             result = subprocess.run(
                 ["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                stdout=log, stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT_S,
+                stdout=log, stderr=subprocess.STDOUT,
             )
-    except subprocess.TimeoutExpired:
-        raise TimingError(f"ngspice ran past {RUN_TIMEOUT_S} s in {folder}") from None
     except OSError as error:
         raise TimingError(f"cannot run ngspice: {error.strerror}") from None
     with open(log_path) as handle:
-        check_log(handle.read())
+        log_text = handle.read()
+    if STOPPED.search(log_text):
+        raise TimingError(f"ngspice stopped the run in {folder} at its limit of {POINT_LIMIT} time points")
+    check_log(log_text)
     if result.returncode != 0:
         raise TimingError(f"ngspice exited with {result.returncode} in {folder}")
 
+
+def simulate(folder, plan, header, netlist):
+    """Run one plan in its own folder and return its waveforms."""
+    run_deck(folder, deck(plan, header, netlist))
     waves = read_waves(os.path.join(folder, "waves.dat"))
     if waves.time[-1] < plan.stop - 1e-3:
         raise TimingError(f"the run in {folder} stopped at {waves.time[-1]:.3f} ns")
@@ -689,6 +704,7 @@ class Bench:
         self.netlist = netlist
         self.vdd = vdd
         self.runs = 0
+        self.most_points = 0
         self.stopped = threading.Event()
 
     def run(self, name, plan):
@@ -698,6 +714,7 @@ class Bench:
         waves = simulate(os.path.join(self.folder, name), plan, self.header, self.netlist)
         with PRINT_LOCK:
             self.runs += 1
+            self.most_points = max(self.most_points, len(waves.time))
         return waves, time.monotonic() - started
 
     def search(self, search):
@@ -807,7 +824,8 @@ def main():
     for table in (inputs, figures):
         for name, value in table.items():
             print(f"{name} = {value:.4f}")
-    progress(f"{bench.runs} runs in {time.monotonic() - started:.0f} s")
+    progress(f"{bench.runs} runs in {time.monotonic() - started:.0f} s, at most {bench.most_points} "
+             f"time points a run against the limit of {POINT_LIMIT}")
     return 0
 
 

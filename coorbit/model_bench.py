@@ -18,7 +18,6 @@ ACTIVE_SUPPLIES = [0.9, 1.0, 1.08, 1.2, 1.32, 1.4]
 RETENTION_SUPPLIES = [0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7]
 RETENTION_LOW = 0.2
 RETENTION_TARGET = 1e-6
-RUN_SECONDS = 1800
 
 VALUE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NGSPICE_FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|singular matrix"
@@ -146,14 +145,14 @@ class Runner:
         return {"name": name, "process": process, "log": log, "start": time.monotonic()}
 
     def finish(self, job):
-        """Wait for a job and return its log; any ngspice error fails the bench."""
+        """Wait for a job and return its log; any ngspice error fails the bench.
+
+        A run has no limit of its own, because the steps of its sweep or the stop time of its
+        transient bound it. The bench's minutes in signoff bound the whole bench.
+        """
         name, process = job["name"], job["process"]
         try:
-            code = process.wait(timeout=max(1.0, RUN_SECONDS - (time.monotonic() - job["start"])))
-        except subprocess.TimeoutExpired as error:
-            process.kill()
-            process.wait()
-            raise BenchError(f"{name}: ngspice ran past {RUN_SECONDS} s") from error
+            code = process.wait()
         finally:
             job["log"].close()
         self.seconds += time.monotonic() - job["start"]
@@ -461,5 +460,27 @@ def main():
     return 0
 
 
+def read_current_main():
+    """The model's read current at the corner's supply alone, for the read current row and its fault."""
+    try:
+        env = environment()
+        runner = Runner(env)
+        vdd = float(env["SIGNOFF_VDD"])
+        print(f"model: read current at corner {env['SIGNOFF_CORNER']}, {vdd:g} V, {env['SIGNOFF_TEMP']} C")
+        dv_mv = sense_swing_mv(runner, "sense", vdd)
+        i_read = read_current_ua(runner, "read_current", vdd, dv_mv)
+    except (BenchError, OSError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    print(f"dv_mv = {dv_mv:.2f}")
+    print(f"i_read_ua = {i_read:.3f}")
+    return 0
+
+
 if __name__ == "__main__":
+    if sys.argv[1:] == ["read_current"]:
+        sys.exit(read_current_main())
+    if sys.argv[1:]:
+        print(f"model: unknown arguments {' '.join(sys.argv[1:])}", file=sys.stderr)
+        sys.exit(2)
     sys.exit(main())

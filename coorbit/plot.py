@@ -37,7 +37,7 @@ def plot(path, output, start_ns, stop_ns):
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time (ns)", fontsize=8)
-    figure.suptitle("Read of word 0 after the one-hot writes, tt, 1.2 V, 27 C, schematic", fontsize=9)
+    figure.suptitle("Read of word 0 after the one-hot writes, tt, 1.2 V, 27 C, extracted array and schematic periphery", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plot: wrote {output}")

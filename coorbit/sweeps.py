@@ -28,7 +28,6 @@ ACTIVE = 1.08
 TYPICAL = 1.2
 SAMPLES = 30
 WORKERS = 2
-RUN_TIMEOUT = 600
 
 # limits of the specification and the project
 HOLD_MIN_MV = 50.0
@@ -312,19 +311,16 @@ def execute(run, cell_text, templates, models, init_text, reuse):
 
         # Name the kit for its .spiceinit, whose OSDI paths use $PDK_ROOT/$PDK,
         # because the calling shell may have PDK set for another kit.
+        # The sweep steps of each deck bound the run, so it has no time limit.
         environment = dict(os.environ, PDK=KIT)
-        try:
-            with open(log_path, "w") as log:
-                result = subprocess.run(
-                    ["ngspice", "-b", "run.sp"],
-                    cwd=run.folder,
-                    env=environment,
-                    stdout=log,
-                    stderr=subprocess.STDOUT,
-                    timeout=RUN_TIMEOUT,
-                )
-        except subprocess.TimeoutExpired:
-            raise SweepError(f"ngspice ran past {RUN_TIMEOUT} s") from None
+        with open(log_path, "w") as log:
+            result = subprocess.run(
+                ["ngspice", "-b", "run.sp"],
+                cwd=run.folder,
+                env=environment,
+                stdout=log,
+                stderr=subprocess.STDOUT,
+            )
         if result.returncode != 0:
             raise SweepError(f"ngspice exited with {result.returncode}")
     with open(log_path) as handle:

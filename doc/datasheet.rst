@@ -745,6 +745,76 @@ column's own precharge device and sense stage as the load, takes 0.262 ns at tt,
 0.183 ns at ff against the 0.6 ns budget (``array_read`` in ``signoff run
 signoff/coorbit_array.toml``, extracted array).
 
+Views and area
+--------------
+
+These views are delivered:
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Source
+   * - SPICE netlists of every block
+     - ``cells/``, one hand-written subcircuit a file, with ``coorbit_array.sp`` and
+       ``coorbit_macro.sp`` typed out by ``cells/gen_netlists.py``
+   * - GDS of the cell and the 16 x 16 array
+     - ``make layout`` draws them into ``build/gds/`` with ``layout/coorbit_array.py``
+   * - Capacitance-only extraction of the cell and the array
+     - ``signoff extract signoff/coorbit_array.toml coorbit_array``
+
+These are not delivered yet: the periphery's layout, the macro's area and outline, LEF, Liberty
+and a Verilog model. Until the periphery is drawn, the macro netlist carries estimated wire on
+every periphery net that crosses the macro, each value from a floorplan length at the extracted
+array's capacitance per um (``cells/gen_netlists.py`` lists each net with its start, end and
+length). The floorplan places the wordline drivers left of the array, the column slices (with each
+column's DIN latch) below it, and the control block and predecoders in the corner between them.
+
+The input capacitance of each pin, as charge over swing for a ramp from 0 to VDD with the clock
+stopped and every other input low, is given below (``signoff sim signoff/coorbit.toml pin_cap
+--corner tt``, extracted array and schematic periphery). It leaves out the wiring to the pin, for
+which the benches add 10 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Input capacitance
+   * - CLK
+     - 2.64 fF
+   * - RET
+     - 2.31 fF
+   * - WE
+     - 1.70 fF
+   * - A0 to A3
+     - 0.83 fF each
+   * - DIN0 to DIN15
+     - 0.81 to 0.82 fF (with the DIN latches open)
+
+The retention benches simulate these VDDA steps, each with RET raised while CLK is low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - VDDA falls
+     - At 0.7 V
+     - VDDA rises
+     - RET falls
+     - Clock
+   * - ``retention``
+     - over 20 ns, one cycle after RET rises
+     - 40 ns
+     - over 20 ns
+     - 100 ns after VDDA is back
+     - running, with 10 writes and reads in retention
+   * - ``leakage``
+     - over 100 ns, one cycle after RET rises
+     - 400 ns, currents averaged over the last 200 ns
+     - over 20 ns
+     - 100 ns after VDDA is back
+     - stopped low from RET to the read-back
+
 Periphery
 ---------
 

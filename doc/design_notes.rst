@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a design failure met while the blocks were first simulated, with its cause and the
-fix. Figures come from the schematic with estimated wire loads.
+Each entry is a design failure or a recorded attempt, with its cause and the fix or the result.
+Entries up to the drawn array give figures from the schematic with estimated wire loads, and later
+entries name the netlist and the run of each figure.
 
 Sense stage switching point
 ---------------------------
@@ -193,3 +194,135 @@ With a buffer distance of 100 um the clock tree's root drove all 16 leaf buffers
 limit of 8 in the kit's Liberty. At 50 um every buffer drives 4. The first floorplan also gave a
 core 98.3 um tall, under the 100 um that the power ring needs, because the floorplan snaps core
 edges inward to whole rows. The core edges are now set on rows, sites and both track pitches.
+
+Both writes in the write benches
+--------------------------------
+
+The write benches first searched only the write of a 1. They now also search the write of a 0,
+with QB held and the bitlines swapped, and report the worse of the two. On the extracted cell the
+worst of 100 samples moved from 832.4 to 854.3 mV for write-ability (ss, 0 C) and from 687.1 to
+676.1 mV for write margin (ss, 70 C), and in both cases the worst sample was a write of a 0
+(``write_ability`` and ``write_margin``, 100 samples at ss and sf). To keep the run time, the
+search takes 10 steps (1.05 mV at 1.08 V) instead of 12 and sweeps the held node in 5 mV steps,
+and the ends of the search are simulated only when the bisection never left them. At the flip
+the current's minimum is a narrow dip within 10 mV of 0 V, which a 5 mV grid reads within about
+0.4 mV. A run with both writes takes about 0.57 s, against 1.15 s for one write before, and the
+write of a 1 stays within 0.8 mV of its old figure.
+
+Estimated periphery wire
+------------------------
+
+With floorplan wire on every net that crosses the macro (0.208 fF/um of Metal2 and 0.312 fF/um of
+Metal3, taken from the extracted array's RBL0 and RWL0), the first floorplan put the 16 DIN latches
+in the control block at the corner, so each DQ line ran 32 to 68 um to its write driver. Average
+power at tt, 1.2 V, 27 C rose from 52.7 to 64.6 uW, over the 60 uW limit, and read access at ss,
+1.08 V, 0 C from 1.68 to 1.78 ns (``power`` and ``access``, extracted array, schematic periphery
+with estimated wire, Gear). About 4.5 uW of the rise came from the DQ lines, which toggle on
+every write of the power pattern, and most of the rest from DEN and DENB, CK and CKB and the
+enables.
+
+The floorplan now places each DIN latch in its own column slice, under the write driver that it
+feeds, so DQ is a 6 um local line and only DEN and DENB cross the slices, as PRE_B and LAT do.
+That gave 60.44 uW (``power`` at tt, trapezoidal integration), still 0.44 uW over the limit. Two
+drivers were then made smaller where the timing has room. The write driver's series PMOS pairs went
+from 0.8 to 0.5 um, which removes gate load from WRENB, DQ and DQB in all 16 columns and lengthens
+the rise of WBL at ss from 0.77 to 1.22 ns, inside a write pulse of about 4 ns. The DOUT driver
+went from 1.2/0.6 to 0.8/0.4 um, which lengthens the sense time at ss from 0.729 to 0.744 ns
+(``column_block`` at ss). The power after both changes is given in the datasheet's Power section.
+The sense time at ss was already over its 0.7 ns block budget with the extracted loads, and the
+read access still has 4 ns of margin against its limit.
+
+Solver settings against run time
+--------------------------------
+
+The settings below were tried on the ``access`` bench at ss, 1.08 V, 0 C on the extracted array
+without periphery wire, with ngspice's ``rusage all`` after the run. The counts of time points and
+Newton iterations do not depend on the load of the machine, so they compare the settings; the
+seconds were taken with up to eight runs on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting, beside KLU and an absolute voltage tolerance of 10 uV
+     - Time points (rejected)
+     - Newton iterations
+     - Seconds
+     - Access
+   * - Gear, relative tolerance 1e-4 (the signed-off setting)
+     - 2,795 (690)
+     - 11,337
+     - 273
+     - 1.681 ns
+   * - Gear, maximum order 3
+     - 2,795 (690)
+     - 11,337
+     - 274
+     - 1.681 ns
+   * - Gear, iteration limit 25
+     - 2,795 (690)
+     - 11,337
+     - 271
+     - 1.681 ns
+   * - Gear, relative tolerance 2e-4
+     - 2,091 (455)
+     - 9,313
+     - 230
+     - 1.674 ns
+   * - Gear, truncation error factor 14
+     - stopped at 21.5 ns, "timestep too small" on ``clk``
+     -
+     -
+     -
+   * - Gear, charge tolerance 1e-13
+     - 1,233 (204)
+     - 8,089
+     - 171
+     - 1.738 ns
+   * - Trapezoidal
+     - 2,025 (478)
+     - 8,966
+     - 217
+     - 1.705 ns
+   * - Trapezoidal, access timer's long device as 7 devices of 1 um
+     - 1,990 (459)
+     - 8,854
+     - 196
+     - 1.703 ns
+   * - Trapezoidal, truncation error factor 14
+     - 1,587 (343)
+     - 8,619
+     - 205
+     - 1.730 ns
+   * - Trapezoidal, charge tolerance 3e-14
+     - 1,454 (313)
+     - 8,670
+     - 185
+     - 1.728 ns
+   * - Trapezoidal, charge tolerance 1e-13
+     - stopped at 44.7 ns, "timestep too small" on ``clk``
+     -
+     -
+     -
+   * - Trapezoidal, charge tolerance 1e-13, 30 fF on every pin
+     - ran to the end with 4 words read back wrong
+     -
+     -
+     -
+
+The rejected points are rejected by the truncation error, not by Newton: a higher iteration limit
+changed nothing. The Newton iterations stay near four a point whatever the tolerance, and a
+relative tolerance of 1e-3 with the truncation error factor cut to 0.7, which keeps the time step
+and loosens only the Newton test, saved 5% on the bench with periphery wire. Every setting that
+loosens the time step further either stopped on the clock pin or, once that was avoided, let the
+macro read back wrong words, which is the failure of the 1e-3 flip above. Trapezoidal integration
+alone was then tried as a whole: on the checkerboard at fs it took 60,708 Newton iterations and
+1,306 s against 73,591 and 1,595 s with Gear, with 0 errors in both (extracted array with the first
+floorplan's wire). The same setting stopped the power run split by block (``power_split``, the
+power sequence with the blocks at the top level) at 21.0 ns with "timestep too small" on ``clk``,
+so it is not robust enough for the sign-off, and every run keeps Gear at a relative tolerance of
+1e-4.
+
+The periphery wire costs time as well. With it, the ``access`` bench at ss took 10,588 Newton
+iterations under trapezoidal integration against 8,966 without it, so the wire took back most of
+what the integration method had saved.
+

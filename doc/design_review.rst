@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, before any circuit was simulated, and
-the first circuit was reviewed once it was built.
+The plan was reviewed twice by reading and hand calculation, before any circuit was simulated, the
+first circuit was reviewed once it was built, and the signed-off macro was reviewed with runs of
+its own.
 Each finding below is a case that fails on the plan as first written. The table gives its fix and
 the bench or row that now covers it. Rows that name a bench refer to ``signoff/coorbit.toml``.
 
@@ -32,8 +33,8 @@ the bench or row that now covers it. Rows that name a bench refer to ``signoff/c
      - serious
      - DOUT follows the cell through a transparent latch, so
        t_acc = t_p + C_RBL dV / I_read.
-     - The model row at every corner. The model is not built yet and is listed in
-       ``signoff/pending``.
+     - ``model_access_agreement`` at every corner, within 15% at all five (largest error 11.4% at
+       sf in the model bench's run).
    * - The specification's write margin raises the low-side write bitline, which is a tail gate here.
        At 150 mV that tail is still off, so the figure cannot show a weak write.
      - serious
@@ -153,3 +154,80 @@ were read against the built circuit and the sign-off tool's rules.
      - A control-block bench measures them at ss and ff for the datasheet.
      - ``ctrl_timing`` at ss, 0 and 70 C, and at ff. The longest setup is WE's, 0.34 ns at ss, and
        RET must be held until the access ends (6.62 ns at ss, 70 C).
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was read in full and run: a clean clone's CI, the access bench with its inner
+nodes written out, the control block at four corners with the timer's long device split into
+short ones, the solver settings under ngspice's rusage, and the controller against one-line slips.
+The rows below are fixed. The review's other findings, on the access timer's long device, the
+model's fitted periphery delay, the self-test bench's judgement of pass and fail_addr alone, and
+the periphery's share of the retention power, are not fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - The whole sign-off needs about 280 core-minutes, so a two-core machine cannot finish it
+       within CI's 120 minutes, and eight cores take 33 to 61 minutes against the 30-minute aim.
+     - serious
+     - Solver settings measured one by one, shorter benches where a figure does not need the
+       length, the circuit fault aimed at a short bench, and the two configurations side by side.
+       No row, corner, sample or cycle of a specified pattern is dropped.
+     - The run-time table in the datasheet, with the eight-core and two-core runs, and the
+       attempts in the design notes. The aim is still missed and stays in ``signoff/pending``.
+   * - The schematic periphery carries no wire, and the enables' drivers were sized for wire
+       that no netlist carried, so power may be low.
+     - serious
+     - ``cells/gen_netlists.py`` puts floorplan wire on every net that crosses the macro, each
+       value with its length. The DIN latches are placed in their column slices, and the write
+       driver's pull-ups and the DOUT driver were made smaller to keep the power row.
+     - ``power`` and ``access`` rerun, and the design note Estimated periphery wire. The block
+       benches take the extracted loads.
+   * - The write benches search only the write of a 1, so half of the cell's write paths are
+       never sampled.
+     - serious
+     - Each sample searches both writes and prints the worse.
+     - ``write_margin``, ``write_margin_sf`` and ``write_ability`` on 100 samples, and
+       ``tests/test_write_benches.py`` with a stand-in cell whose two writes differ in both orders.
+   * - The power and leakage benches print their figures whether or not the macro worked.
+     - serious
+     - The leakage bench reads the checkerboard back after RET falls with VDDA back at the
+       supply, and both benches' read errors become rows.
+     - ``power_function`` at tt and ``leakage_function`` at ff, 70 C.
+   * - The hold SNM bench drives RBL at the array's 0.7 V in retention, not at the powered
+       periphery's supply.
+     - minor
+     - RBL is driven at 1.32 V, the highest periphery supply, in both hold SNM rows.
+     - ``hold_snm_retention`` and ``hold_snm_active``.
+   * - The decoder select row runs at tt only, and the checkerboard cannot see two rows of the
+       same parity sharing a line.
+     - minor
+     - ``decoder_select`` at every corner.
+     - The row, and ``decoder_shared_row`` failing it at every corner.
+   * - On a fresh clone ``make macro`` has no layout and ``make test`` lacks the Python packages,
+       PDK_ROOT and FLOW_HOME default to this machine's paths, and three runners bound their runs
+       in seconds.
+     - minor
+     - ``make requirements unit`` and ``make requirements macro`` work on a fresh clone with an
+       empty HOME. A missing PDK_ROOT or FLOW_HOME stops with a message that names it. The
+       Icarus benches stop at a watchdog on clock cycles and the interface timing runs at a
+       time-point count, and signoff's minutes are the only clock.
+     - Both commands tried on a fresh clone with an empty HOME, and the tests of the watchdogs,
+       the time-point limit and the missing variables.
+   * - Stale documents: a fault patch says the read current falls to a third, the review table
+       says the model is not built, the power headroom is given as 10 uW, the function plot
+       predates the layout, and the design notes say every figure is from the schematic.
+     - minor
+     - Each corrected, and the function plot made again from the extracted array.
+     - The documents, and ``make macro``.
+   * - Counted by active cycles, solver settings win 21 to 31% at most, which leaves the run
+       far above 200 core-minutes.
+     - serious
+     - A table of each bench's active cycles and cost, kept in the run-time table, and fewer
+       active cycles where a figure does not need them: the retention bench holds VDDA at
+       0.7 V for 40 ns with 10 clocked cycles in retention, and the read current row runs on its
+       own short bench, which the circuit fault reruns.
+     - The run-time table in the datasheet.
+

@@ -6,7 +6,6 @@ import math
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
 import time
@@ -14,15 +13,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow" / "bist"
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = "ihp-sg13g2"
 NICKNAME = "bist"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 CORNERS = ("slow", "fast")
 CORES = 2
-WALL_S = 25 * 60
-STAGE_S = 10 * 60
-CHECK_S = 5 * 60
 
 SLACK_LINE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 WORST_LINE = re.compile(r"^worst slack (max|min) (\S+)\s*$")
@@ -38,19 +33,22 @@ def say(text):
     print(f"bist_flow: {text}", flush=True)
 
 
-def run(command, log, limit, deadline, env=None):
-    limit = min(limit, deadline - time.monotonic())
-    if limit <= 0:
-        raise FlowError(f"wall limit reached before {log.name}")
+def flow_home():
+    """The flow folder of OpenROAD-flow-scripts, from FLOW_HOME."""
+    folder = os.environ.get("FLOW_HOME")
+    if not folder:
+        raise FlowError("FLOW_HOME is not set; set it to the flow folder of OpenROAD-flow-scripts")
+    if not (Path(folder) / "Makefile").is_file():
+        raise FlowError(f"FLOW_HOME ({folder}) holds no flow Makefile")
+    return Path(folder)
+
+
+# No step or iteration count bounds the whole flow, so the bench's minutes are its only limit.
+# Steps run in the script's own process group, so that stopping the bench stops them too.
+def run(command, log, env=None):
     with open(log, "w") as out:
-        process = subprocess.Popen(command, stdout=out, stderr=subprocess.STDOUT, env=env,
-                                   cwd=ROOT, start_new_session=True)
-        try:
-            code = process.wait(timeout=limit)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise FlowError(f"{log.name} timed out after {limit:.0f} s")
+        code = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env,
+                              cwd=ROOT).returncode
     if code != 0:
         raise FlowError(f"{command[0]} exited with {code}, see {log}")
     return log.read_text(errors="replace")
@@ -139,26 +137,26 @@ def check_constraints(check_setup, log, name):
 
 # Flow steps
 
-def flow_stages(make, work, deadline, env):
+def flow_stages(make, work, env):
     logs = work / "stages"
     logs.mkdir(parents=True, exist_ok=True)
     for stage in STAGES:
         start = time.monotonic()
         say(f"{stage} ...")
-        run(make + [stage], logs / f"{stage}.log", STAGE_S, deadline, env)
+        run(make + [stage], logs / f"{stage}.log", env)
         say(f"{stage} done in {time.monotonic() - start:.0f} s")
 
 
 def flow_variable(make, name, env):
     result = subprocess.run(make + [f"print-{name}"], cwd=ROOT, env=env, capture_output=True,
-                            text=True, timeout=60)
+                            text=True)
     for line in result.stdout.splitlines():
         if line.startswith(f"{name}: ") and line.split(":", 1)[1].strip():
             return line.split(":", 1)[1].strip()
     raise FlowError(f"the flow does not give {name}")
 
 
-def time_corners(make, work, deadline, env):
+def time_corners(make, work, env):
     results = work / "results" / PLATFORM / NICKNAME / "base"
     odb, spef = results / "6_final.odb", results / "6_final.spef"
     for path in (odb, spef):
@@ -173,7 +171,7 @@ def time_corners(make, work, deadline, env):
                           BIST_SDC=str(FLOW_DIR / "constraint.sdc"), BIST_REPORTS=str(reports))
         say(f"timing at the {corner} corner ...")
         log = run(["openroad", "-no_init", "-threads", str(CORES), "-exit", str(FLOW_DIR / "timing.tcl")],
-                  reports / "timing.log", CHECK_S, deadline, corner_env)
+                  reports / "timing.log", corner_env)
         check_constraints(read(reports / "check_setup.rpt"), log, corner)
         setup[corner] = corner_slack(read(reports / "setup.rpt"), log, "max", f"{corner} setup")
         hold[corner] = corner_slack(read(reports / "hold.rpt"), log, "min", f"{corner} hold")
@@ -181,14 +179,14 @@ def time_corners(make, work, deadline, env):
     return setup, hold
 
 
-def check_routing(work, deadline, env):
+def check_routing(work, env):
     results = work / "results" / PLATFORM / NICKNAME / "base"
     reports = work / "checks"
     reports.mkdir(parents=True, exist_ok=True)
     say("routing checks on the final layout ...")
+    check_env = dict(env, BIST_ODB=str(results / "6_final.odb"), BIST_REPORTS=str(reports))
     log = run(["openroad", "-no_init", "-threads", str(CORES), "-exit", str(FLOW_DIR / "drc.tcl")],
-              reports / "drc.log", CHECK_S, deadline,
-              dict(env, BIST_ODB=str(results / "6_final.odb"), BIST_REPORTS=str(reports)))
+              reports / "drc.log", check_env)
     final = drc_count(read(reports / "drc.rpt"), "final drc")
     routed = drc_count(read(work / "reports" / PLATFORM / NICKNAME / "base" / "5_route_drc.rpt"),
                        "router drc")
@@ -205,11 +203,15 @@ def read(path):
 
 def main():
     start = time.monotonic()
-    deadline = start + WALL_S
+    try:
+        home = flow_home()
+    except FlowError as error:
+        print(f"bist_flow: error: {error}", file=sys.stderr)
+        return 1
     work = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
     work = work.resolve()
     env = dict(os.environ, TMPDIR="/tmp")
-    make = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
+    make = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
             f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
 
     # Start from an empty flow folder
@@ -220,9 +222,9 @@ def main():
     say(f"flow in {work}")
 
     try:
-        flow_stages(make, work, deadline, env)
-        setup, hold = time_corners(make, work, deadline, env)
-        violations = check_routing(work, deadline, env)
+        flow_stages(make, work, env)
+        setup, hold = time_corners(make, work, env)
+        violations = check_routing(work, env)
         metrics = json.loads(read(work / "logs" / PLATFORM / NICKNAME / "base" / "6_report.json"))
         cells = int(metrics["finish__design__instance__count__stdcell"])
         area = float(metrics["finish__design__instance__area__stdcell"])

@@ -24,7 +24,7 @@ def dout_sources(bench, rise_ns, fall_ns, flips=()):
             value = (data >> bit) & 1
             if (index, bit) in flips:
                 value ^= 1
-            levels[bit].append((benches.edge_ns(index), value))
+            levels[bit].append((bench.edge_ns(index), value))
 
     lines = []
     for bit in range(benches.BITS):
@@ -172,14 +172,56 @@ def test_leakage_keeps_the_supplies_apart(tmp_path):
 
 
 def test_leakage_writes_the_checkerboard_before_retention():
+    print("leakage bench: checkerboard written, RET with the clock stopped, then read back")
     bench = benches.leakage_bench()
     writes = [cycle for cycle in bench.cycles if cycle.kind == "W"]
     assert {cycle.address: cycle.data for cycle in writes} == {
         address: benches.checkerboard_word(address) for address in range(benches.WORDS)}
     assert all(not cycle.ret for cycle in writes)
-    assert bench.cycles[-1].ret == 1
+    assert bench.cycles[benches.WORDS].kind == "I" and bench.cycles[benches.WORDS].ret == 1
+    reads = bench.expected_reads()
+    assert [address for _, address, _, _ in reads] == list(range(benches.WORDS))
+    assert all(data == benches.checkerboard_word(address) for _, address, data, _ in reads)
     assert ".ic" not in bench.deck()
-    assert f"pulse(0 {{vdd}} 19.9n 0.2n 0.2n 9.8n 20n {benches.WORDS})" in bench.deck()
+
+
+def test_leakage_releases_ret_after_vdda_is_back():
+    bench = benches.leakage_bench()
+    deck = bench.deck()
+    vdda = re.search(r"^VVDDA vdda 0 pwl\((.*)\)$", deck, re.MULTILINE).group(1).split()
+    back = float(vdda[-2].rstrip("n"))
+    ret = re.search(r"^VRET ret_src 0 pwl\((.*)\)$", deck, re.MULTILINE).group(1).split()
+    released = float(ret[-4].rstrip("n"))
+    first_read = bench.edge_ns(benches.WORDS + 1)
+    print(f"leakage bench: VDDA back at {back:g} ns, RET falls at {released:g} ns, read at {first_read:g} ns")
+    assert vdda[-1] == "{vdd}"
+    assert released - back >= benches.RET_AFTER_VDDA_NS
+    assert first_read - released == pytest.approx(benches.PERIOD_NS / 2)
+    start, stop = bench.window_ns
+    assert back - benches.VDDA_RAMP_NS >= stop
+
+    # the clock stays low from the last write to the first read
+    clock = re.search(r"^VCLK clk_src 0 pwl\((.*)\)$", deck, re.MULTILINE).group(1).split()
+    times = [float(word.rstrip("n")) for word in clock[0::2]]
+    levels = clock[1::2]
+    last_write = bench.edge_ns(benches.WORDS - 1)
+    before = max(index for index, time in enumerate(times) if time <= last_write + 11)
+    assert levels[before] == "0" and levels[before + 1] == "0"
+    assert times[before + 1] >= first_read - 1
+
+
+def test_leakage_counts_a_wrong_read_back(tmp_path):
+    bench = benches.leakage_bench()
+    code, figures, output = run(bench, tmp_path)
+    assert code == 0, output
+    assert figures["errors"] == 0
+    assert figures["reads"] == benches.WORDS
+
+    third_read = bench.expected_reads()[2][0]
+    code, figures, output = run(bench, tmp_path, flips=[(third_read, 5), (third_read, 6)])
+    assert code == 0, output
+    assert figures["errors"] == 1
+    assert figures["bit_errors"] == 2
 
 
 def test_retention_counts_a_changed_output(tmp_path):

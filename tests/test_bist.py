@@ -143,12 +143,22 @@ def test_garbled_access_time(tmp_path):
     assert figures == {}
 
 
-def test_wall_limit(tmp_path):
+def test_bench_watchdog(tmp_path):
+    print("bench with a watchdog of 500 cycles, shorter than one March C- run")
     compiled = bist_bench.compile_bench(
-        str(tmp_path), "bist_tb", [bist_bench.MODEL, bist_bench.RTL, bist_bench.BENCH])
-    with pytest.raises(bist_bench.BenchError, match="longer than"):
-        bist_bench.simulate(str(tmp_path), compiled, [f"+cases={bist_bench.CASES}"],
-                            wall_seconds=0.5)
+        str(tmp_path), "bist_tb", [bist_bench.MODEL, bist_bench.RTL, bist_bench.BENCH],
+        [("WATCHDOG_CYCLES", 500)])
+    with pytest.raises(bist_bench.BenchError, match="watchdog stopped the bench after 500 clock cycles"):
+        bist_bench.simulate(str(tmp_path), compiled, [f"+cases={bist_bench.CASES}"])
+
+
+def test_reset_watchdog(tmp_path):
+    print("reset test with a watchdog of 20 cycles, shorter than one pass")
+    compiled = bist_bench.compile_bench(str(tmp_path), "bist_reset_tb",
+                                        [bist_bench.RTL, bist_bench.RESET_BENCH],
+                                        [("WATCHDOG_CYCLES", 20)])
+    with pytest.raises(bist_bench.BenchError, match="watchdog stopped the test after 20 clock cycles"):
+        bist_bench.simulate(str(tmp_path), compiled)
 
 
 # Real runs
@@ -177,6 +187,7 @@ def test_reset(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["unknowns"] == 0
     assert figures["samples"] > 0
+    assert "bist_reset_tb: 194 clock cycles of the watchdog's 196" in result.stdout
 
 
 # Macro model

@@ -148,6 +148,8 @@ def test_failed_flow_prints_no_figure(tmp_path, monkeypatch, capsys):
     def fail(*args, **kwargs):
         raise FlowError("synth exited with 2")
 
+    (tmp_path / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(bist_flow, "run", fail)
     assert bist_flow.main() == 1
@@ -159,7 +161,7 @@ def test_failed_flow_prints_no_figure(tmp_path, monkeypatch, capsys):
 def test_missing_final_layout_fails(tmp_path):
     print("timing without a routed design")
     with pytest.raises(FlowError, match="6_final.odb is missing"):
-        bist_flow.time_corners([], tmp_path, 0, {})
+        bist_flow.time_corners([], tmp_path, {})
 
 
 def test_missing_report_fails(tmp_path):
@@ -168,13 +170,29 @@ def test_missing_report_fails(tmp_path):
         bist_flow.read(tmp_path / "hold.rpt")
 
 
-def test_time_out_fails(tmp_path):
-    print("subprocess past its wall limit")
-    with pytest.raises(FlowError, match="timed out"):
-        bist_flow.run(["sleep", "5"], tmp_path / "sleep.log", 0.5, bist_flow.time.monotonic() + 60)
-
-
 def test_failing_command_fails(tmp_path):
     print("subprocess that exits with 3")
     with pytest.raises(FlowError, match="exited with 3"):
-        bist_flow.run(["sh", "-c", "exit 3"], tmp_path / "exit.log", 10, bist_flow.time.monotonic() + 60)
+        bist_flow.run(["sh", "-c", "exit 3"], tmp_path / "exit.log")
+
+
+def test_flow_home_unset_fails(tmp_path, monkeypatch, capsys):
+    print("flow with FLOW_HOME unset")
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bist_flow.main() == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert "FLOW_HOME is not set" in captured.err
+
+
+def test_flow_home_without_flow_fails(tmp_path, monkeypatch, capsys):
+    print("flow with FLOW_HOME at an empty folder")
+    empty = tmp_path / "noflow"
+    empty.mkdir()
+    monkeypatch.setenv("FLOW_HOME", str(empty))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bist_flow.main() == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out
+    assert f"FLOW_HOME ({empty}) holds no flow Makefile" in captured.err

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 import pytest
 
+from coorbit import ctrl_timing
 from coorbit.ctrl_timing import (
     HOLD_BRACKET, NODES, SEQUENCE, SETUP_BRACKET, STEPS, Judge, TimingError, Waves,
     address_search, bisect, check_log, cycles, data_search, enable_search, input_searches, pwl,
@@ -222,6 +223,45 @@ def test_bad_logs_fail(name):
     with open(os.path.join(CASES, f"{name}.log")) as handle:
         with pytest.raises(TimingError, match="ngspice reported"):
             check_log(handle.read())
+
+
+# point limit
+
+RC_DECK = """Point limit probe
+vin in 0 pulse(0 1 1n 0.1n 0.1n 5n 10n)
+rin in out 1k
+cout out 0 100f
+.tran 0.01n 100n 0 0.01n
+"""
+
+
+def rc_deck():
+    # at least 10,000 accepted points, from the 0.01 ns maximum step over 100 ns
+    return RC_DECK + "\n".join(ctrl_timing.control("v(out)")) + "\n.end\n"
+
+
+def test_deck_sets_the_point_limit():
+    print("timing deck with its point limit ahead of the run")
+    plan = ctrl_timing.single({}, {})
+    lines = ctrl_timing.deck(plan, "header.spice", "cells.spice").splitlines()
+    assert lines.index(f"stop after {ctrl_timing.POINT_LIMIT}") + 1 == lines.index("run")
+
+
+def test_run_within_the_point_limit_passes(tmp_path):
+    print(f"RC run in ngspice under the limit of {ctrl_timing.POINT_LIMIT} points")
+    ctrl_timing.run_deck(str(tmp_path), rc_deck())
+    waves = read_waves(str(tmp_path / "waves.dat"), ["out"])
+    assert 10000 < len(waves.time) < ctrl_timing.POINT_LIMIT
+    assert waves.time[-1] == pytest.approx(100.0)
+
+
+def test_run_past_the_point_limit_fails(tmp_path, monkeypatch):
+    print("RC run in ngspice past a limit of 500 points")
+    monkeypatch.setattr(ctrl_timing, "POINT_LIMIT", 500)
+    with pytest.raises(TimingError, match="at its limit of 500 time points"):
+        ctrl_timing.run_deck(str(tmp_path), rc_deck())
+    waves = read_waves(str(tmp_path / "waves.dat"), ["out"])
+    assert len(waves.time) == 500
 
 
 # criteria

@@ -42,12 +42,20 @@ def texts(layout, cell, layers):
     return found
 
 
+def kit_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set; the layout needs the ihp-sg13g2 kit's PCells")
+    path = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout")
+    if not os.path.isdir(path):
+        pytest.fail(f"PDK_ROOT ({root}) holds no ihp-sg13g2 KLayout set-up")
+    return path
+
+
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                               "ihp-sg13g2", "libs.tech", "klayout")
+    environment = dict(os.environ, KLAYOUT_PATH=kit_path())
     print("test_layout: running the layout script")
     run = subprocess.run(["klayout", "-zz", "-r", SCRIPT, "-rd", f"out={folder}"], cwd=ROOT,
                          env=environment, capture_output=True, text=True, timeout=300)
@@ -134,3 +142,24 @@ def test_storage_devices_mirror_about_the_centre_line(layouts):
     assert upper.count() >= 2
     assert (upper ^ upper.transformed(mirror)).is_empty()
     assert not (lower ^ lower.transformed(mirror)).is_empty()
+
+
+def make_layout(**variables):
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    environment.update(variables)
+    return subprocess.run(["make", "-s", "-C", ROOT, "layout"], env=environment, capture_output=True,
+                          text=True, timeout=60)
+
+
+def test_make_layout_without_pdk_root_fails():
+    print("make layout with PDK_ROOT unset")
+    result = make_layout()
+    assert result.returncode != 0
+    assert "PDK_ROOT is not set" in result.stderr
+
+
+def test_make_layout_without_kit_fails(tmp_path):
+    print("make layout with PDK_ROOT at an empty folder")
+    result = make_layout(PDK_ROOT=str(tmp_path / "nokit"))
+    assert result.returncode != 0
+    assert f"PDK_ROOT ({tmp_path / 'nokit'}) holds no ihp-sg13g2 kit" in result.stderr

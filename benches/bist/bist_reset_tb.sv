@@ -9,6 +9,9 @@ module bist_reset_tb;
     localparam int RESET_CYCLES = 8;
     localparam int IDLE_CYCLES = 40;
 
+    // each pass clocks at most its reset cycles, the release edge and its idle cycles
+    parameter int WATCHDOG_CYCLES = PASSES * (RESET_CYCLES + 1 + IDLE_CYCLES);
+
     logic        clk;
     logic        rst_n;
     logic        start;
@@ -29,6 +32,14 @@ module bist_reset_tb;
     int samples = 0;
     int unknowns = 0;
     int seed = 1;
+
+    // stop a test that no longer advances
+    int clock_cycles = 0;
+    always @(posedge clk) begin
+        clock_cycles++;
+        if (clock_cycles > WATCHDOG_CYCLES)
+            $fatal(1, "bist_reset_tb: watchdog stopped the test after %0d clock cycles", WATCHDOG_CYCLES);
+    end
 
     // count the unknown output bits at one instant
     task automatic sample(input string moment);
@@ -100,6 +111,7 @@ module bist_reset_tb;
                      run + 1, PASSES, samples, unknowns);
         end
 
+        $display("bist_reset_tb: %0d clock cycles of the watchdog's %0d", clock_cycles, WATCHDOG_CYCLES);
         $display("result samples %0d", samples);
         $display("result unknowns %0d", unknowns);
         $finish;

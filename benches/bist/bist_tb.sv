@@ -17,6 +17,10 @@ module bist_tb;
     localparam int BUDGET = 1000;
     localparam int RUN_WRITES = 400;
 
+    // No full bench needs more: MAX_CASES cases and the two runs of held_and_cleared, each at
+    // most BUDGET cycles after its reset and start, and the 100 idle cycles between those two.
+    parameter int WATCHDOG_CYCLES = (MAX_CASES + 2) * (BUDGET + 10) + 100;
+
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        start = 1'b0;
@@ -39,6 +43,14 @@ module bist_tb;
     );
 
     always #(PERIOD / 2.0) clk = !clk;
+
+    // stop a bench that no longer advances
+    int clock_cycles = 0;
+    always @(posedge clk) begin
+        clock_cycles++;
+        if (clock_cycles > WATCHDOG_CYCLES)
+            $fatal(1, "bist_tb: watchdog stopped the bench after %0d clock cycles", WATCHDOG_CYCLES);
+    end
 
     // cases read from the case file
     int     case_count = 0;
@@ -465,6 +477,7 @@ module bist_tb;
             run_case(index);
         run_held_and_cleared();
 
+        $display("bist_tb: %0d clock cycles of the watchdog's %0d", clock_cycles, WATCHDOG_CYCLES);
         $display("result cases %0d", cases);
         $display("result failures %0d", failures);
         $display("result misses %0d", misses);

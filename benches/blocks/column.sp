@@ -9,16 +9,14 @@ VDDS VDDS 0 {vdd}
 * write controls: 1 into row 5, then 0 into row 10
 VDQ DQ_SRC 0 PWL(0 0 1n 0 1.2n {vdd} 21n {vdd} 21.2n 0)
 RDQ DQ_SRC DQ 1k
+VDQI DQ DQ_IN 0
 VWREN WREN_SRC 0 PWL(0 0 2n 0 2.2n {vdd} 5.2n {vdd} 5.4n 0 22n 0 22.2n {vdd} 25.2n {vdd} 25.4n 0)
 RWREN WREN_SRC WREN_LINE 1k
 VWRENI WREN_LINE WREN 0
-CWREN WREN_LINE 0 44f
 VWWL5 WWL5_SRC 0 PWL(0 0 2.2n 0 2.4n {vdd} 5.0n {vdd} 5.2n 0)
 RWWL5 WWL5_SRC WWL5 1k
-CWWL5 WWL5 0 20f
 VWWL10 WWL10_SRC 0 PWL(0 0 22.2n 0 22.4n {vdd} 25.0n {vdd} 25.2n 0)
 RWWL10 WWL10_SRC WWL10 1k
-CWWL10 WWL10 0 20f
 
 * read controls: row 10, row 5, row 10, read pulse 5 ns
 VPRE PRE_SRC 0 PWL(0 0 42n 0 42.2n {vdd} 48.1n {vdd} 48.3n 0
@@ -26,19 +24,31 @@ VPRE PRE_SRC 0 PWL(0 0 42n 0 42.2n {vdd} 48.1n {vdd} 48.3n 0
 + 82n 0 82.2n {vdd} 88.1n {vdd} 88.3n 0)
 RPRE PRE_SRC PRE_LINE 1k
 VPREI PRE_LINE PRE_B 0
-CPRE PRE_LINE 0 28f
 VLAT LAT_SRC 0 PWL(0 0 42.5n 0 42.7n {vdd} 47.5n {vdd} 47.7n 0
 + 62.5n 0 62.7n {vdd} 67.5n {vdd} 67.7n 0
 + 82.5n 0 82.7n {vdd} 87.5n {vdd} 87.7n 0)
-RLAT LAT_SRC LAT 1k
-CLAT LAT 0 25f
+RLAT LAT_SRC LAT_LINE 1k
+VLATI LAT_LINE LAT 0
 VRWL5 RWL5_SRC 0 PWL(0 0 62.5n 0 62.7n {vdd} 67.8n {vdd} 68.0n 0)
 RRWL5 RWL5_SRC RWL5 1k
-CRWL5 RWL5 0 50f
 VRWL10 RWL10_SRC 0 PWL(0 0 42.5n 0 42.7n {vdd} 47.8n {vdd} 48.0n 0
 + 82.5n 0 82.7n {vdd} 87.8n {vdd} 88.0n 0)
 RRWL10 RWL10_SRC RWL10 1k
-CRWL10 RWL10 0 50f
+
+* Rest of each shared line: the other 15 columns, the decoder on WREN, and the wire of the
+* macro netlist (WREN 35.1 fF, PRE_B 20.0 fF, LAT 20.0 fF). The gates are the input charges
+* printed here and by decoder_block at tt: 0.89 fF of write driver and 15.2 fF of decoder on
+* WREN, 0.92 fF of precharge on PRE_B and 1.03 fF of sense stage on LAT.
+CWREN WREN_LINE 0 63.7f
+CPRE PRE_LINE 0 33.8f
+CLAT LAT_LINE 0 35.4f
+
+* rest of each wordline: 15 cells' gates (14 fF on WWL, 44 fF on RWL) and the extracted wire
+* of an inner row (WWL 19.8 fF, RWL 22.5 fF)
+CWWL5 WWL5 0 33.8f
+CWWL10 WWL10 0 33.8f
+CRWL5 RWL5 0 66.5f
+CRWL10 RWL10 0 66.5f
 
 * column of 16 cells, unselected wordlines at VSS
 XC0 0 0 WBL WBLB RBL VDDA 0 coorbit_cell
@@ -58,13 +68,13 @@ XC13 0 0 WBL WBLB RBL VDDA 0 coorbit_cell
 XC14 0 0 WBL WBLB RBL VDDA 0 coorbit_cell
 XC15 0 0 WBL WBLB RBL VDDA 0 coorbit_cell
 
-* estimated wire loads
-CRBL RBL 0 8f
-CWBL WBL 0 8f
-CWBLB WBLB 0 8f
+* wire of an inner column of the extracted array
+CRBL RBL 0 14.8f
+CWBL WBL 0 12.3f
+CWBLB WBLB 0 16.0f
 
 * periphery under test
-XWDRV DQ WREN WBL WBLB VDDW 0 coorbit_wdrv
+XWDRV DQ_IN WREN WBL WBLB VDDW 0 coorbit_wdrv
 XPRE PRE_B RBL VDDP coorbit_precharge
 XSENSE RBL LAT DOUT VDDS 0 coorbit_sense
 CDOUT DOUT 0 20f
@@ -87,7 +97,7 @@ CDOUTDC DOUT_DC 0 20f
 .csparam vsupply={vdd}
 
 .control
-save v(dout) v(rbl) v(wbl) v(pre_b) v(rwl5) v(rwl10) v(xsense.s) i(vdds) i(vddp) i(vddw) i(vwreni) i(vprei) v(rbl_dc) v(xsensedc.s)
+save v(dout) v(rbl) v(wbl) v(pre_b) v(rwl5) v(rwl10) v(xsense.s) i(vdds) i(vddp) i(vddw) i(vwreni) i(vprei) i(vlati) i(vdqi) v(rbl_dc) v(xsensedc.s)
 tran 10p 100n
 
 let half = $&vsupply/2
@@ -124,11 +134,15 @@ meas tran recovery trig v(pre_b) val=half fall=1 td=68n targ v(rbl) val=full ris
 * WBL in the write of 1
 meas tran wbl_rise trig v(wbl) val=low rise=1 targ v(wbl) val=high rise=1
 
-* input charge on WREN and PRE_B over one rising edge
+* input charge on WREN, PRE_B, LAT and DQ over one rising edge
 meas tran q_wren integ i(vwreni) from=1.9n to=4n
 meas tran q_pre integ i(vprei) from=61.9n to=64n
+meas tran q_lat integ i(vlati) from=42.4n to=44.5n
+meas tran q_dq integ i(vdqi) from=0.9n to=1.9n
 let wren_cap = q_wren/$&vsupply
 let pre_b_cap = q_pre/$&vsupply
+let lat_cap = q_lat/$&vsupply
+let dq_cap = q_dq/$&vsupply
 
 * supply energy, scaled to reads and writes alternating at 50 MHz
 meas tran e_sense integ i(vdds) from=60n to=100n
@@ -147,6 +161,8 @@ let trec = recovery*1e9
 let twbl = wbl_rise*1e9
 let cwren = wren_cap*1e15
 let cpre = pre_b_cap*1e15
+let clat = lat_cap*1e15
+let cdq = dq_cap*1e15
 let psense = sense_power*1e6
 let pbl = bitline_power*1e6
 let pwdrv = wdrv_power*1e6
@@ -163,6 +179,8 @@ echo "precharge_recovery_ns = $&trec"
 echo "wbl_rise_ns = $&twbl"
 echo "wren_cap_ff = $&cwren"
 echo "pre_b_cap_ff = $&cpre"
+echo "lat_cap_ff = $&clat"
+echo "dq_cap_ff = $&cdq"
 echo "sense_uw = $&psense"
 echo "bitline_uw = $&pbl"
 echo "wdrv_uw = $&pwdrv"

@@ -57,35 +57,36 @@ RD15 din_odd din15 1k
 XDUT clk a0 a1 a2 a3 we ret din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + rden wren pre_b lat vdd 0 coorbit_ctrl
++ wire_ck=9.84f wire_ckb=9.84f wire_den=19.99f wire_denb=19.99f
 
-* Load each enable with its estimate: RDEN the decoder, WREN the decoder and 16 write drivers,
-* PRE_B 16 precharge gates, LAT 16 sense latches (about 2.6 fF of gates each), all with wire.
-CRDEN rden 0 40f
-CWREN wren 0 46f
-CPREB pre_b 0 30f
-CLAT lat 0 50f
-
-* address to the predecode, data to one write driver each, with wire
-CAQ0 aq0 0 5f
-CAQ1 aq1 0 5f
-CAQ2 aq2 0 5f
-CAQ3 aq3 0 5f
-CDQ0 dq0 0 6f
-CDQ1 dq1 0 6f
-CDQ2 dq2 0 6f
-CDQ3 dq3 0 6f
-CDQ4 dq4 0 6f
-CDQ5 dq5 0 6f
-CDQ6 dq6 0 6f
-CDQ7 dq7 0 6f
-CDQ8 dq8 0 6f
-CDQ9 dq9 0 6f
-CDQ10 dq10 0 6f
-CDQ11 dq11 0 6f
-CDQ12 dq12 0 6f
-CDQ13 dq13 0 6f
-CDQ14 dq14 0 6f
-CDQ15 dq15 0 6f
+* Load each output with the gates it drives and the wire of the macro netlist. The gates are
+* the input charges that decoder_block and column_block print at tt: RDEN 27.3 fF, WREN 15.2 fF
+* and AQ 3.0 fF of decoder, and in each of the 16 columns 0.89 fF of write driver on WREN,
+* 2.09 fF on DQ, 0.92 fF of precharge on PRE_B and 1.03 fF of sense stage on LAT.
+CRDEN rden 0 42.46f
+CWREN wren 0 64.62f
+CPREB pre_b 0 34.71f
+CLAT lat 0 36.47f
+CAQ0 aq0 0 10.96f
+CAQ1 aq1 0 9.55f
+CAQ2 aq2 0 8.15f
+CAQ3 aq3 0 6.74f
+CDQ0 dq0 0 3.34f
+CDQ1 dq1 0 3.34f
+CDQ2 dq2 0 3.34f
+CDQ3 dq3 0 3.34f
+CDQ4 dq4 0 3.34f
+CDQ5 dq5 0 3.34f
+CDQ6 dq6 0 3.34f
+CDQ7 dq7 0 3.34f
+CDQ8 dq8 0 3.34f
+CDQ9 dq9 0 3.34f
+CDQ10 dq10 0 3.34f
+CDQ11 dq11 0 3.34f
+CDQ12 dq12 0 3.34f
+CDQ13 dq13 0 3.34f
+CDQ14 dq14 0 3.34f
+CDQ15 dq15 0 3.34f
 
 .save v(clk) v(rden) v(wren) v(pre_b) v(lat) v(xdut.acc) i(vvdd)
 .save v(aq0) v(aq1) v(aq2) v(aq3) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7)

@@ -73,73 +73,83 @@ RD15 din_src din15 1k
 XCTRL clk a0 a1 a2 a3 we ret din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + rden wren pre_b lat vdd 0 coorbit_ctrl
++ wire_ck=9.84f wire_ckb=9.84f wire_den=19.99f wire_denb=19.99f
 
-XDUT aq0 aq1 aq2 aq3 rden wren
+* probes on the decoder's RDEN, WREN and AQ0 inputs
+VRDENI rden rden_dec 0
+VWRENI wren wren_dec 0
+VAQ0I aq0 aq0_dec 0
+
+XDUT aq0_dec aq1 aq2 aq3 rden_dec wren_dec
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vdec 0 coorbit_decoder
++ wire_p0_0=12.38f wire_p0_1=13.30f wire_p0_2=14.23f wire_p0_3=15.15f wire_p1_0=4.07f wire_p1_1=7.76f wire_p1_2=11.46f wire_p1_3=15.15f
 
-* wordlines: RWL 16 cells x two read-stack gates and wire, WWL 16 cells x two access gates and wire
-CRWL0 rwl0 0 55f
-CRWL1 rwl1 0 55f
-CRWL2 rwl2 0 55f
-CRWL3 rwl3 0 55f
-CRWL4 rwl4 0 55f
-CRWL5 rwl5 0 55f
-CRWL6 rwl6 0 55f
-CRWL7 rwl7 0 55f
-CRWL8 rwl8 0 55f
-CRWL9 rwl9 0 55f
-CRWL10 rwl10 0 55f
-CRWL11 rwl11 0 55f
-CRWL12 rwl12 0 55f
-CRWL13 rwl13 0 55f
-CRWL14 rwl14 0 55f
-CRWL15 rwl15 0 55f
-CWWL0 wwl0 0 22f
-CWWL1 wwl1 0 22f
-CWWL2 wwl2 0 22f
-CWWL3 wwl3 0 22f
-CWWL4 wwl4 0 22f
-CWWL5 wwl5 0 22f
-CWWL6 wwl6 0 22f
-CWWL7 wwl7 0 22f
-CWWL8 wwl8 0 22f
-CWWL9 wwl9 0 22f
-CWWL10 wwl10 0 22f
-CWWL11 wwl11 0 22f
-CWWL12 wwl12 0 22f
-CWWL13 wwl13 0 22f
-CWWL14 wwl14 0 22f
-CWWL15 wwl15 0 22f
+* wordlines: 32 read-stack gates (49 fF) or 32 access gates (16 fF), and the extracted wire,
+* RWL 20.0 fF on the edge rows and 22.5 fF on the inner rows, WWL 19.8 fF
+CRWL0 rwl0 0 69.0f
+CRWL1 rwl1 0 71.5f
+CRWL2 rwl2 0 71.5f
+CRWL3 rwl3 0 71.5f
+CRWL4 rwl4 0 71.5f
+CRWL5 rwl5 0 71.5f
+CRWL6 rwl6 0 71.5f
+CRWL7 rwl7 0 71.5f
+CRWL8 rwl8 0 71.5f
+CRWL9 rwl9 0 71.5f
+CRWL10 rwl10 0 71.5f
+CRWL11 rwl11 0 71.5f
+CRWL12 rwl12 0 71.5f
+CRWL13 rwl13 0 71.5f
+CRWL14 rwl14 0 71.5f
+CRWL15 rwl15 0 69.0f
+CWWL0 wwl0 0 35.8f
+CWWL1 wwl1 0 35.8f
+CWWL2 wwl2 0 35.8f
+CWWL3 wwl3 0 35.8f
+CWWL4 wwl4 0 35.8f
+CWWL5 wwl5 0 35.8f
+CWWL6 wwl6 0 35.8f
+CWWL7 wwl7 0 35.8f
+CWWL8 wwl8 0 35.8f
+CWWL9 wwl9 0 35.8f
+CWWL10 wwl10 0 35.8f
+CWWL11 wwl11 0 35.8f
+CWWL12 wwl12 0 35.8f
+CWWL13 wwl13 0 35.8f
+CWWL14 wwl14 0 35.8f
+CWWL15 wwl15 0 35.8f
 
-* the rest of each enable's load: wire on RDEN, 16 write drivers and wire on WREN
-CRDEN rden 0 8f
-CWREN wren 0 24f
-CPREB pre_b 0 30f
-CLAT lat 0 50f
-CAQ0 aq0 0 2f
-CAQ1 aq1 0 2f
-CAQ2 aq2 0 2f
-CAQ3 aq3 0 2f
-CDQ0 dq0 0 6f
-CDQ1 dq1 0 6f
-CDQ2 dq2 0 6f
-CDQ3 dq3 0 6f
-CDQ4 dq4 0 6f
-CDQ5 dq5 0 6f
-CDQ6 dq6 0 6f
-CDQ7 dq7 0 6f
-CDQ8 dq8 0 6f
-CDQ9 dq9 0 6f
-CDQ10 dq10 0 6f
-CDQ11 dq11 0 6f
-CDQ12 dq12 0 6f
-CDQ13 dq13 0 6f
-CDQ14 dq14 0 6f
-CDQ15 dq15 0 6f
+* Rest of each enable's load: the 16 columns' gates, by the input charges that column_block
+* prints at tt (write driver WREN 0.89 fF and DQ 2.09 fF, precharge 0.92 fF, sense LAT 1.03 fF),
+* and the wire of the macro netlist.
+CRDEN rden 0 15.15f
+CWREN wren 0 49.38f
+CPREB pre_b 0 34.71f
+CLAT lat 0 36.47f
+CAQ0 aq0 0 7.92f
+CAQ1 aq1 0 6.51f
+CAQ2 aq2 0 5.11f
+CAQ3 aq3 0 3.70f
+CDQ0 dq0 0 3.34f
+CDQ1 dq1 0 3.34f
+CDQ2 dq2 0 3.34f
+CDQ3 dq3 0 3.34f
+CDQ4 dq4 0 3.34f
+CDQ5 dq5 0 3.34f
+CDQ6 dq6 0 3.34f
+CDQ7 dq7 0 3.34f
+CDQ8 dq8 0 3.34f
+CDQ9 dq9 0 3.34f
+CDQ10 dq10 0 3.34f
+CDQ11 dq11 0 3.34f
+CDQ12 dq12 0 3.34f
+CDQ13 dq13 0 3.34f
+CDQ14 dq14 0 3.34f
+CDQ15 dq15 0 3.34f
 
-.save v(clk) v(rden) v(wren) v(pre_b) v(lat) i(vdec)
+.save v(clk) v(rden) v(wren) v(pre_b) v(lat) i(vdec) i(vrdeni) i(vwreni) i(vaq0i)
 .save v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 .save v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 .tran 50p 660n 0 500p
@@ -202,6 +212,17 @@ echo "rden_to_rwl_ns = $&rden_to_rwl_ns"
 echo "wren_to_wwl_ns = $&wren_to_wwl_ns"
 echo "preb_after_rwl_ps = $&preb_after_rwl_ps"
 echo "rwl_after_lat_ps = $&rwl_after_lat_ps"
+
+* input charge on RDEN, WREN and AQ0 over one rising edge each, row 15 read, row 0 written
+meas tran q_rden integ i(vrdeni) from=39.9n to=42n
+meas tran q_wren integ i(vwreni) from=19.9n to=22n
+meas tran q_aq0 integ i(vaq0i) from=29.9n to=33n
+let rden_cap_ff = q_rden/$&supply*1e15
+let wren_cap_ff = q_wren/$&supply*1e15
+let aq_cap_ff = q_aq0/$&supply*1e15
+echo "rden_cap_ff = $&rden_cap_ff"
+echo "wren_cap_ff = $&wren_cap_ff"
+echo "aq_cap_ff = $&aq_cap_ff"
 
 * average the decoder power over the 32 cycles, wordline loads included
 meas tran decoder_avg avg i(vdec) from=10n to=650n

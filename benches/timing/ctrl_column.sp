@@ -8,9 +8,11 @@ VVDDA vdda 0 {vdd}
 XDUT clk a0 a1 a2 a3 we ret din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13
 + din14 din15 aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + rden wren pre_b lat vdd 0 coorbit_ctrl
++ wire_ck=9.84f wire_ckb=9.84f wire_den=19.99f wire_denb=19.99f
 XDEC aq0 aq1 aq2 aq3 rden wren rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12
 + rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14
 + wwl15 vdd 0 coorbit_decoder
++ wire_p0_0=12.38f wire_p0_1=13.30f wire_p0_2=14.23f wire_p0_3=15.15f wire_p1_0=4.07f wire_p1_1=7.76f wire_p1_2=11.46f wire_p1_3=15.15f
 
 * column 0 on transistors
 XC0 wwl0 rwl0 wbl wblb rbl vdda 0 coorbit_cell
@@ -34,72 +36,75 @@ XPRE pre_b rbl vdd coorbit_precharge
 XSENSE rbl lat dout vdd 0 coorbit_sense
 CDOUT dout 0 20f
 
-* bitline wire, as in the column bench
-CRBL rbl 0 8f
-CWBL wbl 0 8f
-CWBLB wblb 0 8f
+* bitline wire of column 0 of the extracted array
+CRBL rbl 0 14.8f
+CWBL wbl 0 12.3f
+CWBLB wblb 0 14.5f
 
-* The other 15 columns and the wire are capacitors, sized so that each line carries the
-* total of the control block bench: RDEN 40 fF, WREN 46 fF, PRE_B 30 fF and LAT 50 fF, less
-* the decoder and column modelled here, and 55 fF on each RWL and 22 fF on each WWL.
-CRDEN rden 0 3f
-CWREN wren 0 24f
-CPREB pre_b 0 29f
-CLAT lat 0 47f
-CRWL0 rwl0 0 53f
-CRWL1 rwl1 0 53f
-CRWL2 rwl2 0 53f
-CRWL3 rwl3 0 53f
-CRWL4 rwl4 0 53f
-CRWL5 rwl5 0 53f
-CRWL6 rwl6 0 53f
-CRWL7 rwl7 0 53f
-CRWL8 rwl8 0 53f
-CRWL9 rwl9 0 53f
-CRWL10 rwl10 0 53f
-CRWL11 rwl11 0 53f
-CRWL12 rwl12 0 53f
-CRWL13 rwl13 0 53f
-CRWL14 rwl14 0 53f
-CRWL15 rwl15 0 53f
-CWWL0 wwl0 0 21f
-CWWL1 wwl1 0 21f
-CWWL2 wwl2 0 21f
-CWWL3 wwl3 0 21f
-CWWL4 wwl4 0 21f
-CWWL5 wwl5 0 21f
-CWWL6 wwl6 0 21f
-CWWL7 wwl7 0 21f
-CWWL8 wwl8 0 21f
-CWWL9 wwl9 0 21f
-CWWL10 wwl10 0 21f
-CWWL11 wwl11 0 21f
-CWWL12 wwl12 0 21f
-CWWL13 wwl13 0 21f
-CWWL14 wwl14 0 21f
-CWWL15 wwl15 0 21f
+* The other 15 columns are capacitors, by the input charges that column_block prints at tt
+* (0.89 fF of write driver on WREN, 0.92 fF of precharge on PRE_B, 1.03 fF of sense stage on
+* LAT, 2.09 fF of write driver on DQ), and every line carries the wire of the macro netlist.
+CRDEN rden 0 15.15f
+CWREN wren 0 48.49f
+CPREB pre_b 0 33.79f
+CLAT lat 0 35.44f
+
+* The other 15 cells of each row: RWL 47 fF and WWL 15 fF of gates, with the extracted wire
+* (RWL 20.0 fF on the edge rows and 22.5 fF on the inner rows, WWL 19.8 fF).
+CRWL0 rwl0 0 67.0f
+CRWL1 rwl1 0 69.5f
+CRWL2 rwl2 0 69.5f
+CRWL3 rwl3 0 69.5f
+CRWL4 rwl4 0 69.5f
+CRWL5 rwl5 0 69.5f
+CRWL6 rwl6 0 69.5f
+CRWL7 rwl7 0 69.5f
+CRWL8 rwl8 0 69.5f
+CRWL9 rwl9 0 69.5f
+CRWL10 rwl10 0 69.5f
+CRWL11 rwl11 0 69.5f
+CRWL12 rwl12 0 69.5f
+CRWL13 rwl13 0 69.5f
+CRWL14 rwl14 0 69.5f
+CRWL15 rwl15 0 67.0f
+CWWL0 wwl0 0 34.8f
+CWWL1 wwl1 0 34.8f
+CWWL2 wwl2 0 34.8f
+CWWL3 wwl3 0 34.8f
+CWWL4 wwl4 0 34.8f
+CWWL5 wwl5 0 34.8f
+CWWL6 wwl6 0 34.8f
+CWWL7 wwl7 0 34.8f
+CWWL8 wwl8 0 34.8f
+CWWL9 wwl9 0 34.8f
+CWWL10 wwl10 0 34.8f
+CWWL11 wwl11 0 34.8f
+CWWL12 wwl12 0 34.8f
+CWWL13 wwl13 0 34.8f
+CWWL14 wwl14 0 34.8f
+CWWL15 wwl15 0 34.8f
 
 * address wire, and the write drivers of the other data bits
-CAQ0 aq0 0 1f
-CAQ1 aq1 0 1f
-CAQ2 aq2 0 1f
-CAQ3 aq3 0 1f
-CDQ0 dq0 0 3f
-CDQ1 dq1 0 6f
-CDQ2 dq2 0 6f
-CDQ3 dq3 0 6f
-CDQ4 dq4 0 6f
-CDQ5 dq5 0 6f
-CDQ6 dq6 0 6f
-CDQ7 dq7 0 6f
-CDQ8 dq8 0 6f
-CDQ9 dq9 0 6f
-CDQ10 dq10 0 6f
-CDQ11 dq11 0 6f
-CDQ12 dq12 0 6f
-CDQ13 dq13 0 6f
-CDQ14 dq14 0 6f
-CDQ15 dq15 0 6f
+CAQ0 aq0 0 7.92f
+CAQ1 aq1 0 6.51f
+CAQ2 aq2 0 5.11f
+CAQ3 aq3 0 3.70f
+CDQ0 dq0 0 1.25f
+CDQ1 dq1 0 3.34f
+CDQ2 dq2 0 3.34f
+CDQ3 dq3 0 3.34f
+CDQ4 dq4 0 3.34f
+CDQ5 dq5 0 3.34f
+CDQ6 dq6 0 3.34f
+CDQ7 dq7 0 3.34f
+CDQ8 dq8 0 3.34f
+CDQ9 dq9 0 3.34f
+CDQ10 dq10 0 3.34f
+CDQ11 dq11 0 3.34f
+CDQ12 dq12 0 3.34f
+CDQ13 dq13 0 3.34f
+CDQ14 dq14 0 3.34f
+CDQ15 dq15 0 3.34f
 
 * pin wiring
 CPINCLK clk 0 10f

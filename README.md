@@ -95,24 +95,50 @@ at VDD.
 ## Building and testing
 
 The project needs `signoff`, the sign-off tool, installed on the machine, with ngspice, KLayout,
-Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`,
-and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed
-off. A run with an item of `signoff/pending` still failing ends in SIGNOFF OPEN.
+Magic, Netgen, Icarus Verilog, Yosys and OpenROAD. Two variables must be set, because neither has
+a default.
+
+| Variable | Folder |
+|---|---|
+| `PDK_ROOT` | The folder that holds the IHP SG13G2 kit, `ihp-sg13g2` |
+| `FLOW_HOME` | The `flow` folder of OpenROAD-flow-scripts, which holds its `Makefile` |
+
+A target that needs one of them stops with a message that names it. `make unit` runs without
+them, but the tests that need the kit then fail.
+
+The Python parts need pytest, NumPy, Matplotlib and the KLayout module from PyPI, listed in
+`requirements.txt`. `make requirements` installs them with pip into the `python3` on your PATH,
+and `.ci/run` installs the same list. On a fresh clone, run the unit tests with
+
+```
+make requirements unit
+```
+
+and the whole macro at the typical corner, with its netlists and layout built first, with
+
+```
+make requirements macro
+```
+
+The macro run takes about 17 minutes of one core. Only a run whose last line reads SIGNOFF PASS
+is signed off. A run with an item of `signoff/pending` still failing ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
 | `make test` | Unit tests, the netlist generators, the layout, `signoff run` on every configuration in `signoff/`, and the list of open items. This is the CI command. |
+| `make unit` | Unit tests alone. |
 | `make layout` | Draws the cell and the 16 x 16 array into `build/gds/` with KLayout and the kit's PCells. |
 | `make sweeps` | Runs the cell sizing sweeps against supply (about 35 core-minutes, outside CI) and records them in `build/sweeps/` and `doc/sweeps.png`. |
-| `make macro` | Runs the whole macro at the typical corner and plots CLK, RWL0, RBL0, LAT and DOUT0 to `doc/function_tt.png`. |
+| `make macro` | Builds the netlists and the layout, runs the whole macro at the typical corner and plots CLK, RWL0, RBL0, LAT and DOUT0 to `doc/function_tt.png`. |
 | `make model` | Runs the model bench at the five corners at once (about 6 minutes) and draws `doc/model_access.png` and `doc/model_failure.png`. |
 | `make stability` | Runs 100 mismatch samples of each margin at every corner and draws `doc/butterfly.png`. |
 | `make cosim` | Runs the March C- controller in Icarus against the transistor macro in ngspice through d_cosim, for one background at tt (outside CI, more than an hour). |
 | `signoff sim signoff/coorbit.toml ctrl_timing --corner ss` | Measures setup, hold, clock high and low times and the output hold for the datasheet (about 8 minutes a corner). |
 | `signoff sim signoff/coorbit.toml BENCH --corner tt` | Runs one bench at one corner while designing. |
 
-The Python parts need pytest, NumPy, Matplotlib and the KLayout module from PyPI, which `.ci/run`
-installs.
+The benches of `signoff/coorbit.toml` are bounded by counts, not by wall time. The controller's
+Icarus benches stop at a watchdog on clock cycles, and ngspice stops each interface timing run at
+20,000 time points. The minutes that the configuration gives each bench are the only clock.
 
 | Folder | Contents |
 |---|---|
