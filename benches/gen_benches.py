@@ -492,40 +492,32 @@ def clock_high_bench():
     return bench
 
 
-def leakage_split_bench():
-    bench = leakage_bench()
-    bench.name = "leakage_split"
-    bench.title = "standby leakage split by block"
+def split_by_block(bench, name, title, quantity, scale):
+    """The bench with the macro's blocks at the top level, printing each block's VDD current."""
+    bench.name = name
+    bench.title = title
     bench.split_supplies = True
     start, stop = bench.window_ns
-    lines = ["", "* VDD current per bit of each periphery block in retention"]
+    lines = ["", f"* {title}, VDD of each periphery block"]
     for block, names in SPLIT_BLOCKS.items():
-        for name in names:
-            lines.append(f"meas tran i{name.lower()} avg {name.lower()}:vdd#branch "
+        for instance in names:
+            lines.append(f"meas tran i{instance.lower()} avg {instance.lower()}:vdd#branch "
                          f"from={start:g}n to={stop:g}n")
-        total = " + ".join(f"i{name.lower()}" for name in names)
-        lines.append(f"let {block}_na_per_bit = ({total}) / 256 * 1e9")
-    lines.append("print " + " ".join(f"{block}_na_per_bit" for block in SPLIT_BLOCKS))
+        total = " + ".join(f"i{instance.lower()}" for instance in names)
+        lines.append(f"let {block}_{quantity} = ({total}) * {scale}")
+    lines.append("print " + " ".join(f"{block}_{quantity}" for block in SPLIT_BLOCKS))
     bench.extra_control += lines
     return bench
+
+
+def leakage_split_bench():
+    return split_by_block(leakage_bench(), "leakage_split", "standby leakage split by block",
+                          "na_per_bit", "1e9 / 256")
 
 
 def power_split_bench():
-    bench = power_bench()
-    bench.name = "power_split"
-    bench.title = "average power split by block"
-    bench.split_supplies = True
-    start, stop = bench.window_ns
-    lines = ["", "* VDD power of each periphery block over the measured cycles"]
-    for block, names in SPLIT_BLOCKS.items():
-        for name in names:
-            lines.append(f"meas tran i{name.lower()} avg {name.lower()}:vdd#branch "
-                         f"from={start:g}n to={stop:g}n")
-        total = " + ".join(f"i{name.lower()}" for name in names)
-        lines.append(f"let {block}_uw = ({total}) * vsupply * 1e6")
-    lines.append("print " + " ".join(f"{block}_uw" for block in SPLIT_BLOCKS))
-    bench.extra_control += lines
-    return bench
+    return split_by_block(power_bench(), "power_split", "average power split by block",
+                          "uw", "vsupply * 1e6")
 
 
 BENCHES = [function_bench, checkerboard_bench, access_bench, power_bench, retention_bench,

@@ -48,15 +48,23 @@ XLDIN14 DIN14 DEN DENB DQ14 VDD VSS coorbit_latch
 XLDIN15 DIN15 DEN DENB DQ15 VDD VSS coorbit_latch
 
 * access timer
-* TX is reset high while CLK is low and runs down through MNR after the rising edge. ACC ends
-* when TXB rises, about 3.2 ns after the edge at tt and 4.0 ns at ss, so a clock held
-* high still ends the access. The timer has no snap device on TX. With one, whole-macro
-* transients stopped with "timestep too small" 2 to 3.2 ns after a rising edge, as TX
-* crossed the trip point of TXB.
+* TX is reset high while CLK is low and runs down through the discharge chain after the
+* rising edge. ACC ends when TXB rises, so a clock held high still ends the access. The
+* timer has no snap device on TX. With one, whole-macro transients stopped with "timestep
+* too small" 2 to 3.2 ns after a rising edge, as TX crossed the trip point of TXB.
+* The discharge path is 7 um of channel drawn as seven 1 um devices in series. As one 7 um
+* device, the quasi-static model pumped TX up to 0.5 V above VDD at each rising edge and TM
+* below ground, and the whole-macro transients stopped as TX came back through VDD.
 XMPR TX CK VDD VDD sg13_lv_pmos w=0.30u l=0.13u         $ resets TX early in the low phase
-XMNS TM CK VSS VSS sg13_lv_nmos w=0.30u l=0.13u         $ switch, strong against MNR
-XMNR TX VDD TM VSS sg13_lv_nmos w=0.15u l=7.00u        $ long channel sets the discharge current
-XMCX VSS TX VSS VSS sg13_lv_nmos w=0.60u l=0.60u        $ gate capacitance sets the pulse width with MNR
+XMNS TM CK VSS VSS sg13_lv_nmos w=0.30u l=0.13u         $ switch, strong against the chain
+XMTC1 TX VDD TC1 VSS sg13_lv_nmos w=0.15u l=1.00u       $ 7 um in all sets the discharge current
+XMTC2 TC1 VDD TC2 VSS sg13_lv_nmos w=0.15u l=1.00u      $ 1 um a segment keeps each one quasi-static
+XMTC3 TC2 VDD TC3 VSS sg13_lv_nmos w=0.15u l=1.00u      $ same as MTC2
+XMTC4 TC3 VDD TC4 VSS sg13_lv_nmos w=0.15u l=1.00u      $ same as MTC2
+XMTC5 TC4 VDD TC5 VSS sg13_lv_nmos w=0.15u l=1.00u      $ same as MTC2
+XMTC6 TC5 VDD TC6 VSS sg13_lv_nmos w=0.15u l=1.00u      $ same as MTC2
+XMTC7 TC6 VDD TM VSS sg13_lv_nmos w=0.15u l=1.00u       $ same as MTC2
+XMCX VSS TX VSS VSS sg13_lv_nmos w=0.60u l=0.60u        $ gate capacitance sets the pulse width with the chain
 XMPX TXB TX VDD VDD sg13_lv_pmos w=0.30u l=0.13u        $ strong against MNX for a high trip point
 XMNX TXB TX VSS VSS sg13_lv_nmos w=0.15u l=0.50u        $ long, limits the crowbar current of the slow ramp
 

@@ -326,3 +326,22 @@ The periphery wire costs time as well. With it, the ``access`` bench at ss took 
 iterations under trapezoidal integration against 8,966 without it, so the wire took back most of
 what the integration method had saved.
 
+Access timer past its rails
+---------------------------
+
+With the periphery wire in place, the first clean-clone run stopped the checkerboard at ss,
+1.08 V, 0 C at 21.7 ns, 1.6 ns after the first rising edge, with "timestep too small" on ``clk``.
+The timer's nodes, written out from the same deck, showed TX pumped to 1.47 V, 0.39 V above VDD,
+at the edge and coming back through VDD at the moment of the stop, with TM at -4 mV. The quasi-
+static model cannot represent the single 7 um discharge device, whose channel takes about as long
+to charge as the pulse lasts, and its charge partition pumps both ends of the device. Any small
+change to the deck (a different stop time, 1 fF more or less on a wire, another tolerance) moved
+the stop away without curing it, as in the stalls on the input pins recorded above. The discharge
+path is now 7 um of channel as seven 1 um devices in series. In ``ctrl_block`` the overshoot of
+TX fell from 407 to 26 mV at ss, 1.08 V, 70 C and from 528 to 32 mV at ff, 1.32 V, 0 C, and the
+undershoot of TM from 130 and 178 mV to 22 and 34 mV. The pulse lengthened from 4.90 to 5.04 ns
+at ss, 70 C and from 2.36 to 2.48 ns at ff, 0 C. It still moves with the split (5.34 ns with 14
+devices of 0.5 um and 6.00 ns with 28 of 0.25 um at ss, 70 C), because each short device adds the
+halo implants of its own two ends, so the split does not converge to one figure and the 1 um
+segments were kept as the shortest that stay clear of the halos' rise.
+

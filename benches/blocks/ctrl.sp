@@ -91,6 +91,7 @@ CDQ15 dq15 0 3.34f
 .save v(clk) v(rden) v(wren) v(pre_b) v(lat) v(xdut.acc) i(vvdd)
 .save v(aq0) v(aq1) v(aq2) v(aq3) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7)
 .save v(dq8) v(dq9) v(dq10) v(dq11) v(dq12) v(dq13) v(dq14) v(dq15)
+.save v(xdut.tx) v(xdut.tm)
 .tran 50p 330n 0 500p
 
 .control
@@ -155,6 +156,14 @@ let ret_levels[2] = ret_lat
 let ret_levels[3] = ret_preb
 let ret_max_mv = 1000*vecmax(ret_levels)
 echo "ret_max_mv = $&ret_max_mv"
+
+* timer nodes past their rails, over every cycle
+meas tran tx_peak max v(xdut.tx) from=10n to=330n
+meas tran tm_low min v(xdut.tm) from=10n to=330n
+let tx_over_mv = 1000*(tx_peak - $&supply)
+let tm_under_mv = -1000*tm_low
+echo "tx_over_mv = $&tx_over_mv"
+echo "tm_under_mv = $&tm_under_mv"
 
 * average the power over four reads and four writes, loads included
 meas tran supply_avg avg i(vvdd) from=149n to=309n
