@@ -342,6 +342,7 @@ TX fell from 407 to 26 mV at ss, 1.08 V, 70 C and from 528 to 32 mV at ff, 1.32 
 undershoot of TM from 130 and 178 mV to 22 and 34 mV. The pulse lengthened from 4.90 to 5.04 ns
 at ss, 70 C and from 2.36 to 2.48 ns at ff, 0 C. It still moves with the split (5.34 ns with 14
 devices of 0.5 um and 6.00 ns with 28 of 0.25 um at ss, 70 C), because each short device adds the
-halo implants of its own two ends, so the split does not converge to one figure and the 1 um
-segments were kept as the shortest that stay clear of the halos' rise.
+halo implants of its own two ends, so the split does not converge to one figure. The 1 um
+segments were chosen, and a split whose pulse agrees with twice as many segments within 3% was
+not found.
 
