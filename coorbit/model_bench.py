@@ -22,6 +22,8 @@ RETENTION_TARGET = 1e-6
 VALUE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NGSPICE_FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|singular matrix"
                               r"|no such vector", re.IGNORECASE)
+SINGULAR_WARNING = re.compile(r"^\s*warning: singular matrix", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -118,6 +120,23 @@ def falling_crossing(inputs, outputs, level):
     raise BenchError(f"the sense stage output never crosses {level:.3f} V")
 
 
+def ngspice_failure(log):
+    """The first line of an ngspice log that voids the run, or None.
+
+    A singular matrix met while the operating point is found is only a warning when gmin or
+    source stepping then completes, so such a warning fails the run only if no stepping follows it.
+    """
+    unresolved = None
+    for line in log.splitlines():
+        if SINGULAR_WARNING.search(line):
+            unresolved = unresolved or line.strip()
+        elif STEPPING_DONE.search(line):
+            unresolved = None
+        elif NGSPICE_FAILURES.search(line):
+            return line.strip()
+    return unresolved
+
+
 class Runner:
     def __init__(self, env):
         self.env = env
@@ -161,9 +180,9 @@ class Runner:
             log = handle.read()
         if code != 0:
             raise BenchError(f"{name}: ngspice exited with {code}, see {name}.log")
-        for line in log.splitlines():
-            if NGSPICE_FAILURES.search(line):
-                raise BenchError(f"{name}: {line.strip()}")
+        failure = ngspice_failure(log)
+        if failure:
+            raise BenchError(f"{name}: {failure}")
         return log
 
     def stop(self, job):

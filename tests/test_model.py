@@ -292,3 +292,31 @@ def test_a_clean_run_returns_its_log(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, "echo 'errors = 0.0000000000e+00'\n")
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
     assert "errors = 0" in runner_in(tmp_path).run("probe", "* empty", 1.2)
+
+
+def test_a_singular_matrix_resolved_by_gmin_stepping_passes():
+    print("operating point warning followed by completed gmin stepping")
+    log = ("Warning: singular matrix:  check node xdut.xarray.xc7_15_q\n\n"
+           "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+           "errors = 0.0000000000e+00\n")
+    assert model_bench.ngspice_failure(log) is None
+
+
+@pytest.mark.parametrize("log, found", [
+    ("Warning: singular matrix:  check node q\nerrors = 0\n", "singular matrix"),
+    ("Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node q\n", "singular matrix"),
+    ("Warning: singular matrix:  check node q\nNote: Dynamic gmin stepping completed\n"
+     "doAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
+    ("Error: singular matrix\nNote: Dynamic gmin stepping completed\n", "Error: singular matrix"),
+])
+def test_an_unresolved_singular_matrix_fails(log, found):
+    print(f"log ending in {log.splitlines()[-1]!r}")
+    assert found in model_bench.ngspice_failure(log)
+
+
+def test_a_singular_matrix_fails_a_run_without_stepping(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "echo 'Warning: singular matrix:  check node q'\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(model_bench.BenchError, match="singular matrix"):
+        runner_in(tmp_path).run("probe", "* empty", 1.2)
+
