@@ -61,7 +61,8 @@ Operation
 
 The input latches are transparent while CLK is low and close at the rising edge, so the address
 is decoded during the low phase. The rising edge starts ACC, a self-timed access pulse made by a
-long-channel NMOS discharging a MOS gate capacitor (3.21 ns at tt, 3.99 ns at ss). RDEN and WREN
+7 um chain of NMOS devices discharging a MOS gate capacitor (3.33 ns at tt, 4.29 ns at ss,
+``ctrl_block``). RDEN and WREN
 are ACC gated by the captured WE and by RET, and RET forces every enable low whatever CLK does.
 
 A read releases the precharge (PRE_B rises), then raises the selected RWL. Each column whose cell
@@ -77,9 +78,10 @@ WREN both write bitlines are at VSS, so in retention every write path is an off 
 
 .. figure:: function_tt.png
 
-   Read of word 0 (bit 0 set) and then word 1, tt, 1.2 V, 27 C, schematic, from the
-   ``function`` bench in the whole ``signoff run``; ``make macro`` makes it again. DOUT0 pulses low while LAT opens on the precharged bitline and returns high
-   once RBL0 has discharged.
+   Read of word 0 (bit 0 set) and then word 1, tt, 1.2 V, 27 C, extracted array with the
+   schematic periphery and its estimated wire, from the ``function`` bench of the clean-clone CI
+   run; ``make macro`` makes it again. DOUT0 pulses low while LAT opens on the precharged
+   bitline and returns high once RBL0 has discharged.
 
 Timing
 ------
@@ -99,82 +101,87 @@ change that long before the edge.
      - ff, 1.32 V, 70 C
      - Bench
    * - Read access (at most 6 ns)
-     - 1.03 ns
-     - 1.70 ns (1.68 ns)
-     - 1.65 ns
-     - 0.71 ns
-     - ``model`` (``access``), extracted array
+     - 1.098 ns
+     - 1.798 ns
+     - 1.762 ns
+     - 0.761 ns
+     - ``access``, extracted array
    * - Output hold, edge to the first DOUT change
      - 
-     - 0.90 ns
-     - 0.88 ns
+     - 0.89 ns
+     - 0.87 ns
      - 0.37 ns
      - ``ctrl_timing``
    * - Setup and hold of A
      - 
-     - 0.18, -0.06 ns
-     - 0.18, -0.08 ns
-     - 0.07, -0.04 ns
+     - 0.35, -0.05 ns
+     - 0.35, -0.05 ns
+     - 0.11, 0.02 ns
      - ``ctrl_timing``
    * - Setup and hold of DIN
      - 
-     - 0.07, 0.07 ns
-     - 0.07, 0.07 ns
-     - 0.02, 0.04 ns
+     - -0.12, 0.70 ns
+     - -0.12, 0.73 ns
+     - -0.07, 0.39 ns
      - ``ctrl_timing``
    * - Setup and hold of WE
      - 
-     - 0.34, -0.06 ns
-     - 0.34, -0.07 ns
-     - 0.13, -0.02 ns
+     - 0.92, -0.04 ns
+     - 0.86, -0.02 ns
+     - 0.27, 0.03 ns
      - ``ctrl_timing``
    * - Setup and hold of RET
      - 
-     - 0.18, 5.76 ns
-     - 0.20, 6.62 ns
-     - 0.10, 3.52 ns
+     - 0.13, 6.44 ns
+     - 0.13, 7.36 ns
+     - 0.07, 4.04 ns
      - ``ctrl_timing``
    * - Minimum clock high time
      - 
-     - 5.85 ns
-     - 6.69 ns
-     - 3.55 ns
+     - 6.51 ns
+     - 7.42 ns
+     - 4.06 ns
      - ``ctrl_timing``
    * - Minimum clock low time
      - 
-     - 0.99 ns
-     - 0.99 ns
-     - 0.43 ns
+     - 2.44 ns
+     - 2.42 ns
+     - 0.95 ns
      - ``ctrl_timing``
    * - Highest clock frequency, nominal devices
      - 
-     - 146 MHz
-     - 130 MHz
-     - 251 MHz
+     - 112 MHz
+     - 102 MHz
+     - 200 MHz
      - ``ctrl_timing``
 
-The access at tt, ss 0 C and ff comes from the model bench's short macro read, and the figure in
-parentheses and the ss 70 C figure from the ``access`` bench of the clean-clone CI run, which times
-seven reads. At sf and fs the model bench's read gives 1.33 ns and 1.31 ns.
+The access comes from the ``access`` bench, which times seven reads, at ss from the clean-clone CI
+run and at tt and ff from ``signoff sim signoff/coorbit.toml access --corner tt`` (or ``ff``) with
+the supply and temperature of the column. The model bench's shorter read (Model) gives its own
+figures at each corner.
 
 The ``ctrl_timing`` bench (``signoff sim signoff/coorbit.toml ctrl_timing --corner ss``, ``ff``,
 and ``ss --at temp=70``) simulates the control block and the decoder with one column of 16
 schematic cells, its write driver, precharge device and sense stage, and capacitors for the other
-15 columns and the wire. It bisects each input edge against one clock edge in 8 steps (12 to
-14 ps) and judges the captured value, the wordline raised and the cell or DOUT that results. A0
-and DIN0 stand for their buses, whose latches and loads are identical. WE has the longest setup,
-because a rising WE must also open the DIN latches before the edge. The clock high time must
-cover the access until PRE_B falls and the precharge restarts, which the first access after an
-idle clock makes longest (6.69 ns at ss, 70 C). RET must be held for the same time, because it
+15 columns and the wire of the macro netlist. It bisects each input edge against one clock edge in
+8 steps (12 to 14 ps) and judges the captured value, the wordline raised and the cell or DOUT that
+results. A0 and DIN0 stand for their buses, whose latches and loads are identical. WE has the
+longest setup, because a rising WE must also open the DIN latches before the edge, and DEN, which
+now crosses the 16 column slices, opens them 1.68 ns after the falling edge at ss, 0 C (0.77 ns at
+ff). The same wire lets DIN change only 0.70 ns after the rising edge at ss. The clock high time
+must cover the access until PRE_B falls and the precharge restarts, which the first access after an
+idle clock makes longest (7.42 ns at ss, 70 C). RET must be held for the same time, because it
 gates the enables of the running access, so keep RET steady while CLK is high.
 
 The highest frequency is 1 / (minimum high time + minimum low time), found on nominal devices
-with every access of a read, write, write, read 1, read 0 sequence checked. At short low times the
-access pulse shortens, because the timer's node behind its long-channel device recharges only
-while CLK is low (3.10 ns at the minimum low time at ss, 0 C, against 4.0 ns at 50 MHz and
-4.13 ns after an idle clock). Every whole-macro row was run at 50 MHz, and no read or write was
-simulated with mismatch inside the shortened pulse, so 50 MHz is the operating frequency that this
-datasheet supports, and the highest frequency above is a nominal figure.
+with every access of a read, write, write, read 1, read 0 sequence checked. The minimum low time
+is set by the DIN latches, which must open and settle before the next edge, and at short low times
+the access pulse shortens, because the timer's discharge chain recharges only while CLK is low
+(3.64 ns at the minimum low time at ss, 0 C, against 4.71 ns after an idle clock). Every
+whole-macro row was run at 50 MHz, and no read or write was simulated with mismatch inside the
+shortened pulse, so 50 MHz is the operating frequency that this datasheet supports, and the
+highest frequency above is a nominal figure. These figures come from the schematic periphery with
+its estimated wire, and the whole-macro benches from the extracted array.
 
 Power
 -----
@@ -194,26 +201,28 @@ to the next. The 20 fF DOUT loads are included.
      - Energy per write
      - Energy per read
    * - tt, 1.2 V, 27 C
-     - 52.7 uW
-     - 3.86 uW
-     - 0.897 pJ
-     - 1.210 pJ
+     - 58.4 uW
+     - 4.05 uW
+     - 0.970 pJ
+     - 1.365 pJ
    * - ff, 1.2 V, 27 C
-     - 54.6 uW
-     - 3.92 uW
-     - 0.932 pJ
-     - 1.251 pJ
+     - 60.3 uW
+     - 4.07 uW
+     - 1.004 pJ
+     - 1.409 pJ
    * - ff, 1.32 V, 70 C
-     - 68.1 uW
-     - 4.84 uW
-     - 1.163 pJ
-     - 1.562 pJ
+     - 75.2 uW
+     - 5.03 uW
+     - 1.254 pJ
+     - 1.754 pJ
 
-Each line is one run of ``signoff sim signoff/coorbit.toml power --corner tt`` (or ``ff``, with
-``--at vdd=1.32 --at temp=70`` for the last line), extracted array. The specification's limit of
-60 uW applies at tt, 1.2 V, 27 C only. At ff, 1.32 V, 70 C the macro draws 68.1 uW at 50 MHz,
-mostly because the switched energy grows with the square of the supply (1.21 times from 1.2 to
-1.32 V), so budget that figure for a fast die at the high supply.
+The tt line comes from the clean-clone CI run, and each ff line from one run of ``signoff sim
+signoff/coorbit.toml power --corner ff`` with the supply and temperature of the line, extracted
+array with the schematic periphery and its estimated wire. Every run read its words back with 0
+errors. The specification's limit of 60 uW applies at tt, 1.2 V, 27 C only, where the macro has
+1.6 uW in hand. At ff, 1.32 V, 70 C the macro draws 75.2 uW at 50 MHz, mostly because the switched
+energy grows with the square of the supply (1.21 times from 1.2 to 1.32 V), so budget that figure
+for a fast die at the high supply.
 
 Retention power
 ~~~~~~~~~~~~~~~
@@ -221,6 +230,9 @@ Retention power
 In retention the array alone draws what the specification counts, but the periphery stays at VDD
 and draws more. The ``leakage`` bench writes a checkerboard through the pins in 16 cycles, raises
 RET, stops the clock and lowers VDDA to 0.7 V, then averages both supply currents over 200 ns.
+It then restores VDDA, releases RET and reads the checkerboard back, and ``leakage_function``
+holds that read-back to 0 errors at ff, 70 C (0 in the clean-clone CI run), so the figures come
+from a macro that kept its data.
 
 .. list-table::
    :header-rows: 1
@@ -231,19 +243,19 @@ RET, stops the clock and lowers VDDA to 0.7 V, then averages both supply current
      - Total retention power, VDD and VDDA
    * - tt, 1.2 V, 27 C
      - 0.028 nA
-     - 0.091 nA
-     - 33.1 nW
+     - 0.084 nA
+     - 30.8 nW
    * - tt, 1.2 V, 70 C
      - 0.077 nA
-     - 0.239 nA
-     - 87 nW
+     - 0.228 nA
+     - 84.0 nW
    * - ff, 1.32 V, 70 C
      - 0.443 nA
-     - 1.584 nA
-     - 615 nW
+     - 1.524 nA
+     - 594 nW
 
 Each line is one run of ``signoff sim signoff/coorbit.toml leakage`` on the extracted array, the
-ff line from the clean-clone CI run. The specification's limit of 1 nA a bit applies to VDDA at ff,
+ff line from the clean-clone CI run, and every run read the checkerboard back with 0 errors. The specification's limit of 1 nA a bit applies to VDDA at ff,
 70 C. The split of the periphery's current by block comes from ``leakage_split``, the same sequence
 with the macro's blocks placed at the top level so that a current probe sits on each block's VDD
 terminal, at ff, 1.32 V, 70 C.
@@ -264,10 +276,12 @@ terminal, at ff, 1.32 V, 70 C.
    * - Precharge devices
      - 0.041 nA
 
-The split comes from ``leakage_split`` on the schematic array and adds up to that run's periphery
-figure (1.582 nA) within 0.1%. The same split on the extracted array stopped at 2.6 ns, during the
-power-up settling, with "timestep too small" on the clock pin, so it was not repeated. The
-periphery is schematic in both runs, and the two periphery figures differ by 0.2%.
+The split comes from ``leakage_split`` on the schematic array, with the periphery as it was before
+it carried estimated wire and before its write driver, DOUT driver and access timer were resized,
+and adds up to that run's periphery figure (1.582 nA) within 0.1%. It was not repeated on the
+present periphery. The same split on the extracted array stopped at 2.6 ns, during the power-up
+settling, with "timestep too small" on the clock pin, and a split of the power run by block
+(``power_split``) stopped in the same way at its first time point, so neither is given.
 
 Stability
 ---------
@@ -277,7 +291,9 @@ The table gives 100 fixed-seed mismatch samples of each margin on the extracted 
 corner's own temperature. The SNM benches draw the butterfly curves with the read wordline asserted
 and the read bitline precharged (read SNM) or with every wordline off (hold SNM). Write margin is the
 highest low-side write bitline level that still flips the cell, and write-ability the lowest
-high-side level that flips it, so a low write-ability is good.
+high-side level that flips it, so a low write-ability is good. Each sample searches the write of
+a 1 and the write of a 0 and keeps the worse of the two. The hold SNM benches drive RBL at
+1.32 V, the highest periphery supply, whatever the array supply.
 
 .. list-table::
    :header-rows: 1
@@ -344,8 +360,11 @@ sees it (the swing divided by the integral of dV / I), so that C_RBL ΔV / I_rea
 time of a fixed capacitance. C_RBL is the charge that RBL0 of the extracted array, with the
 column's precharge device and sense stage, gives off when it is stepped down by ΔV through
 1 kOhm, divided by ΔV. The neighbouring bitlines are held at VDD, so their coupling counts in
-full. The only fitted constant is t_p at tt, 0.864 ns, which is the model bench's transistor read
-at tt (1.033 ns) less the bitline term there (0.169 ns). The other four corners test it.
+full. The only fitted constant is t_p at tt, 0.864 ns, which was the model bench's transistor read
+at tt (1.033 ns) less the bitline term there (0.169 ns) before the periphery carried estimated
+wire. With the wire the transistors read 1.097 ns at tt, so the constant is an earlier run's
+figure and the model now misses tt by 5.8%. A model whose periphery terms come from block
+simulations of the same run is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -364,52 +383,53 @@ at tt (1.033 ns) less the bitline term there (0.169 ns). The other four corners 
      - 480.5 mV
      - 0.864 ns
      - 1.033 ns
-     - 1.033 ns
-     - 0.0%
+     - 1.097 ns
+     - 5.8%
    * - ss, 1.08 V, 0 C
      - 36.8 uA
      - 23.0 fF
      - 467.3 mV
      - 1.400 ns
      - 1.692 ns
-     - 1.698 ns
-     - 0.4%
+     - 1.810 ns
+     - 6.5%
    * - ff, 1.32 V, 70 C
      - 97.6 uA
-     - 23.2 fF
+     - 23.0 fF
      - 477.0 mV
      - 0.646 ns
-     - 0.759 ns
-     - 0.708 ns
-     - 7.2%
+     - 0.758 ns
+     - 0.767 ns
+     - 1.2%
    * - sf, 1.08 V, 0 C
      - 41.3 uA
      - 23.2 fF
      - 412.8 mV
      - 1.248 ns
-     - 1.479 ns
-     - 1.328 ns
-     - 11.4%
+     - 1.480 ns
+     - 1.416 ns
+     - 4.5%
    * - fs, 1.08 V, 70 C
      - 49.9 uA
      - 23.4 fF
      - 465.6 mV
      - 1.033 ns
      - 1.251 ns
-     - 1.311 ns
-     - 4.5%
+     - 1.411 ns
+     - 11.3%
 
 The transistor access comes from a short read of the whole macro (``benches/model_read.sp``: two
 words written, then read, read and read again, so every bit rises once and falls once), clock edge
-to the last DOUT crossing of half the supply, extracted array. The error is largest at sf, where
-the slow NMOS sets I_read but the fast PMOS speeds the periphery, so scaling t_p by I_read
-overestimates it. All figures come from ``make model``, which runs ``signoff sim
-signoff/coorbit.toml model --corner C`` at the five corners.
+to the last DOUT crossing of half the supply, extracted array with the schematic periphery and its
+estimated wire. The figures at tt, ss, ff and fs come from the model bench in the clean-clone CI
+run, and those at sf from ``signoff sim signoff/coorbit.toml model --corner sf`` after that run's
+model bench at sf had failed on an operating-point warning (Design notes, Operating-point warning in the model bench). The largest error is at fs, where scaling the typical periphery delay by I_read no longer
+covers the periphery's wire.
 
 .. figure:: model_access.png
 
    Model access against supply at each corner (lines) and the transistor read at each corner's own
-   supply (dots), from ``make model``. I_read and ΔV are measured at every supply of the curve,
+   supply (dots), drawn by ``python3 -m coorbit.model_plot`` from the model bench runs above. I_read and ΔV are measured at every supply of the curve,
    and C_RBL at the corner's supply.
 
 Bit-failure probability
@@ -438,37 +458,39 @@ supply.
      - 297.4, 5.29 mV
      - 57.8, 4.40 mV
      - 1.3e-689
-     - 123 mV
-     - 2.1e-129
+     - 124 mV
+     - 1.8e-225
    * - ss
      - 306.2, 4.85 mV
      - 60.0, 5.02 mV
      - 2.4e-867
      - 126 mV
-     - 3.3e-58
+     - 7.6e-93
    * - ff
      - 273.5, 6.99 mV
      - 52.2, 4.42 mV
      - 4.9e-335
      - 135 mV
-     - 4.2e-229
+     - 2.0e-309
    * - sf
      - 287.5, 6.36 mV
      - 34.9, 6.99 mV
      - 1.4e-446
      - 197 mV
-     - 3.8e-57
+     - 5.0e-92
    * - fs
      - 273.7, 7.95 mV
      - 38.0, 6.38 mV
      - 8.2e-260
      - 185 mV
-     - 2.8e-130
+     - 1.4e-214
 
 The retention failure probability meets the stretch goal of 1e-6 a bit by a wide margin at every
 corner, because the 0.7 V retention supply leaves 34 to 63 sigma of hold SNM. The probabilities
 lie below the range of a double, so the bench computes them from their logarithm and prints both.
-The largest term at every corner is the write, 16 to 32 sigma from failing. Such
+The largest term is the write at four corners, 20 to 32 sigma from failing, and read SNM at ff.
+The write term is now the worse of the write of a 1 and of a 0, which moved the bit failure at
+every corner. Such
 figures only say that the margins hold with a wide gap, because no Gaussian fit holds that far into
 the tail. The supply at which retention reaches 1e-6 is the more useful figure: at sf the array
 keeps its data down to about 0.2 V.
@@ -652,8 +674,10 @@ reason column gives the sweep or bench that supports each choice.
      - 0.30/0.13
      - A 0.15 um tail meets every limit beside 0.30 um pull-ups, but with 3.7 sigma of
        write-ability against 6.4 sigma at 0.30 um, and 0.20 um is weaker than both. The 2.4 uW
-       that a 0.15 um tail saves is not needed, because the power row has 10 uW in hand, so the
-       wider tail is kept for its mismatch margin.
+       that a 0.15 um tail saves would widen the power row's 1.6 uW of margin (58.4 uW against
+       60 uW with the periphery wire), but the wider tail is kept for its mismatch margin, and the
+       power row is held by smaller periphery drivers instead (Design notes, Estimated periphery
+       wire).
    * - Read stack MRA, MRD, MRF
      - 0.50/0.13
      - 37.5 uA of read current at ss, 70 C and 1.08 V (worst of 30 samples 34.8 uA) against the
@@ -731,12 +755,12 @@ substrate and the via landing pads beside each line. RWL also crosses a poly str
      - 12.3 fF
      - 8 fF
    * - WBLB0
-     - 14.5 fF
+     - 14.5 fF (16.0 fF on WBLB1 to WBLB15)
      - 8 fF
-   * - RWL0
-     - 20.0 fF (22.5 fF on RWL7, beside the mirrored row's RWL)
+   * - RWL0 and RWL15
+     - 20.0 fF (22.5 fF on RWL1 to RWL14, beside the mirrored row's RWL)
      - 6 fF
-   * - WWL0
+   * - WWL0 to WWL15
      - 19.8 fF
      - 6 fF
 
@@ -825,9 +849,10 @@ Periphery
      - Transistors
      - Circuit
    * - ``coorbit_ctrl``
-     - 288
-     - Clock pair, 21 ``coorbit_latch`` input latches (the DIN latches open only before writes),
-       the access timer, and the LAT, RDEN, PRE_B and WREN enables.
+     - 294
+     - Clock pair, 21 ``coorbit_latch`` input latches (the DIN latches open only before writes,
+       and the floorplan places each in its column slice), the access timer with its seven 1 um
+       discharge devices, and the LAT, RDEN, PRE_B and WREN enables.
    * - ``coorbit_decoder``
      - 296
      - NAND2 predecode of A[1:0] and A[3:2], then 16 ``coorbit_wordline`` rows, each a NOR2 row
@@ -843,8 +868,9 @@ Periphery
      - A 1.0 um PMOS over four stacked minimum NMOS, which switches 0.47 to 0.48 V below VDD at
        every corner, then a clocked-inverter latch and a driver for 20 fF.
 
-The macro holds 3,912 transistors, 2,816 of them in the array. The array's schematic carries no
-wire capacitors, because the extraction gives the wire.
+The macro holds 3,918 transistors, 2,816 of them in the array. The array's schematic carries no
+wire capacitors, because the extraction gives the wire. The periphery carries estimated wire on
+every net that crosses the macro (Views and area).
 
 Block timing
 ------------
@@ -983,7 +1009,7 @@ Planted faults
 Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the
 project, rebuilding what it changes, and then reruns the row that must fail. Every patch begins
 by saying that it is a deliberate test bug. The figures come from the fault runs of the
-clean-clone CI run of the commit that added the model, and every fault was caught.
+six-core clean-clone CI run (Simulation time), and every fault was caught.
 
 .. list-table::
    :header-rows: 1
@@ -995,14 +1021,16 @@ clean-clone CI run of the commit that added the model, and every fault was caugh
    * - ``fault_circuit_model`` (``read_stack_narrow.patch``)
      - The read stack drawn and netlisted at 0.15 um in place of 0.50 um, in the cell's schematic
        and the layout script alike. ``make layout`` remakes the GDS, and LVS still matches.
-     - ``read_current``
-     - I_read 17.98 uA at ss against 20 uA (the lowest of the five corners; the other four stay
-       above 20 uA). In a run of the model bench at ss on the patched copy, the model's access moved
-       from 1.69 to 3.36 ns and the transistors' from 1.70 to 1.91 ns.
+     - ``read_current``, on the ``cell_read`` bench, which runs the model bench's own
+       read-current decks alone
+     - I_read 17.98 uA at ss against 20 uA (20.98 at sf, 25.84 at fs, 33.13 at tt and 47.22 at
+       ff). In an earlier run of the whole model bench at ss on the patched copy, before the
+       periphery carried wire, the model's access moved from 1.69 to 3.36 ns and the transistors'
+       from 1.70 to 1.91 ns.
    * - ``decoder_shared_row`` (``decoder_shared_row.patch``)
      - Row 5's select on the wrong predecode line, so two addresses share a row.
      - ``decoder_select``
-     - 4 select errors at tt.
+     - 4 select errors at each of the five corners.
    * - ``layout_ties`` (``layout_ties.patch``, in ``signoff/coorbit_array.toml``)
      - The array steps a copy of the cell without its ptap1 in columns 8 to 15.
      - ``latchup_tie_distance``
@@ -1018,123 +1046,122 @@ Simulation time
 
 Every run uses one ngspice thread, Gear integration with a relative tolerance of 1e-4 and an
 absolute voltage tolerance of 10 uV, and KLU. Each whole-macro bench may run for 60 minutes
-(``minutes = 60``), twice the sign-off tool's default, because the checkerboard came within 25 s
-of the default in a clean-clone run of the schematic macro.
+(``minutes = 60``). ``make signoff`` runs the two configurations side by side. The sign-off tool
+starts the runs in the order of the rows, the locked rows first, so the checkerboards start at
+once and the power run starts only after the cell samples.
 
-Where the time goes was measured on the 11-cycle ``access`` bench at ss, 1.08 V, 0 C, with
-ngspice's ``rusage all`` after the run, on the schematic array and on the extracted array.
+On the 11-cycle ``access`` bench at ss, 1.08 V, 0 C, about 90% of the time is spent evaluating
+the 3,918 PSP transistors, at about four Newton iterations a time point, and a quarter of the time
+points are rejected by the truncation error. The design notes (Solver settings against run time)
+record the settings that were tried. Trapezoidal integration cut the Newton iterations by 18 to
+21%, but it stopped one run with "timestep too small", so the sign-off keeps Gear. The periphery
+wire added about 18% to the cost of a cycle.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Schematic array
-     - Extracted array
-   * - Time points (rejected)
-     - 2,731 (697)
-     - 2,795 (690)
-   * - Newton iterations
-     - 10,908
-     - 11,337
-   * - Transient analysis
-     - 224 s
-     - 272 s
-   * - Device evaluation (matrix load)
-     - 203 s
-     - 241 s
-   * - Matrix factorisation
-     - 9.5 s
-     - 17.4 s
-
-About 90% of the time is spent evaluating the 3,912 PSP transistors (and, after extraction, the
-13,516 wire capacitors), about four Newton iterations a time point. The time points follow the
-clock and data edges. A 2 ns output step in place of 1 ns took 3% off (217 s against 224 s) and
-moved the access figure by 0.4 ps, which is too little to justify changing every bench's time
-grid, so no setting was changed. The extracted array costs about a fifth more per run.
-
-The table below gives the wall-clock seconds of single runs in two clean-clone runs of
-``.ci/run`` on the extracted array. The first is the run of the drawn core alone. The second adds
-the model bench, the controller's benches and flow, and the two new planted faults, and one more
-whole-macro simulation ran on the machine beside it, so its macro runs took about a sixth longer.
+The table gives each bench's active cycles (clock cycles with the macro switching; a stopped clock
+costs little) and its runs, before and after this revision. Before is the clean-clone run with the
+model and controller added (8 cores, with one more whole-macro run beside it). After is the
+clean-clone run of the revision on six cores (cores 2 to 7 of the machine, with the two-core run
+on cores 0 and 1 beside it), from the start and end times of each run's log.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Cycles
+     - Active cycles a run
      - Runs
-     - Seconds a run, drawn core
-     - Seconds a run, with the model and controller
+     - Seconds a run, before
+     - Seconds a run, after
+     - Core-minutes, after
    * - ``checkerboard``
      - 64
      - 5
-     - 1,374 to 1,437
      - 1,587 to 1,674
+     - 1,697 to 1,843
+     - 145.8
+   * - ``retention``
+     - 23 before, 19 after
+     - 5
+     - 440 to 494
+     - 423 to 471
+     - 36.8
    * - ``power``
      - 49
      - 1
-     - 1,009
      - 1,202
+     - 1,441
+     - 24.0
    * - ``function``
      - 46
      - 1
-     - 1,035
      - 1,194
-   * - ``retention``
-     - 23
-     - 5
-     - 354 to 396
-     - 440 to 494
+     - 1,270
+     - 21.2
+   * - ``decoder_block``
+     - 32, block alone
+     - 1 and 1 for its fault before, 5 and 5 after
+     - 80
+     - 96 to 110, fault runs 110 to 149
+     - 19.1
+   * - ``model``
+     - 5, and 159 DC runs
+     - 5, and 5 for the circuit fault before
+     - 296 to 303
+     - 164 to 243
+     - 17.4
+   * - ``leakage``
+     - 16 before, 32 after (the read-back)
+     - 1
+     - 382
+     - 940
+     - 15.7
+   * - ``array_read`` (``signoff/coorbit_array.toml``)
+     - one read of the extracted array
+     - 3
+     - not recorded
+     - 228 to 238
+     - 11.6
    * - ``access``
      - 11
      - 2
-     - 271 and 277 (ss)
-     - 326 and 337 (ss)
-   * - ``leakage``
-     - 16, then no clock
-     - 1
-     - 343
-     - 382
-   * - ``model``
-     - 5, and 159 DC runs
-     - 5, and 5 for the planted fault
-     - not built then
-     - 296 to 303
-   * - ``decoder_block``
-     - 32
-     - 1, and 1 for the planted fault
-     - 67
-     - 80
-   * - ``bist_flow``
-     - logic flow
-     - 1
-     - not built then
-     - 95
-   * - ``bist`` and ``bist_reset``
-     - logic
-     - 1 each
-     - not built then
-     - 9 and under 1
+     - 326 and 337
+     - 316 and 335
+     - 10.8
+   * - ``write_margin`` and ``write_ability``
+     - DC, both writes after
+     - 800
+     - about 1
+     - 0.5 to 1.1
+     - 8.2
    * - ``read_snm`` and ``hold_snm``
      - DC
      - 1,005
      - about 0.4
-     - about 0.4
-   * - ``write_margin`` and ``write_ability``
+     - 0.3 to 0.7
+     - 6.5
+   * - ``bist_flow``, ``bist``, ``bist_reset``
+     - logic
+     - 3, and 1 for the logic fault
+     - 95, 9 and under 1
+     - 128, 10 and under 1, fault run 19
+     - 2.6
+   * - ``cell_read``
      - DC
-     - 800
-     - about 1
-     - about 1
+     - 5, and 5 for the circuit fault
+     - not built then
+     - 1 to 2
+     - 0.2
 
-The first run took 33 minutes 12 s of wall time and 224 core-minutes. The second took 53 minutes
-57 s and 281 core-minutes: 37 minutes for the spec check of ``signoff/coorbit.toml``, 12.5 minutes
-for its three planted faults and about 3 minutes for ``signoff/coorbit_array.toml``. The faults run
-after the spec check with two runs at a time, and ``fault_circuit_model`` reruns the model bench
-at all five corners, which took 753 s. The model bench was then changed to run its macro read as a
-second ngspice process beside its DC runs, which cut one corner from about 5 minutes to 2 minutes
-36 s (``signoff sim signoff/coorbit.toml model --corner ss``) with the same figures. A third
-clean-clone run, of that change, took 47 minutes 5 s and 301 core-minutes with every figure
-unchanged: the model bench took 171 to 188 s a corner, the planted faults 427 s, and the five
-checkerboards 1,689 to 1,764 s, beside the co-simulation for its first minutes. The whole run needs
-more than 240 core-minutes, so on 8 cores it cannot meet the 30-minute aim, which stays written
-down as unmet in ``signoff/pending``, and it stays under 60 minutes.
+The six-core run took 62 minutes 9 s from the start of ``.ci/run`` to its end, about 320
+core-minutes with the unit tests, the layout, the extractions and the drawn core's DRC and LVS:
+56 minutes for the spec check of ``signoff/coorbit.toml`` and 6 minutes for its three planted
+faults, with ``signoff/coorbit_array.toml`` finished after 4 minutes beside it. The power run,
+which started 32 minutes in, set the end of the spec check. That run failed one row, the model at
+sf (Design notes, Operating-point warning in the model bench), which the next revision mends.
+FINALRUN TWOCORE
+
+The run before this revision took 47 minutes 5 s and 301 core-minutes on 8 cores. This revision
+costs more, not less: the wire, the leakage read-back and the decoder row at every corner add
+more than the shorter retention bench, the short read-current bench and the faster write search
+save. Neither aim is met, 30 minutes on 8 cores nor 100 minutes on two cores, so ``ci_time``
+stays in ``signoff/pending``. On two cores the run also passes CI's limit of 120 minutes, so a
+two-core machine cannot land a change until the whole-macro runs cost less.

@@ -228,7 +228,9 @@ drivers were then made smaller where the timing has room. The write driver's ser
 from 0.8 to 0.5 um, which removes gate load from WRENB, DQ and DQB in all 16 columns and lengthens
 the rise of WBL at ss from 0.77 to 1.22 ns, inside a write pulse of about 4 ns. The DOUT driver
 went from 1.2/0.6 to 0.8/0.4 um, which lengthens the sense time at ss from 0.729 to 0.744 ns
-(``column_block`` at ss). The power after both changes is given in the datasheet's Power section.
+(``column_block`` at ss). With both changes the power at tt is 58.37 uW (``power``, Gear), with 0
+read errors in the same run, and read access at ss, 1.08 V, 0 C is 1.798 ns (``access`` in the
+six-core clean-clone run).
 The sense time at ss was already over its 0.7 ns block budget with the extracted loads, and the
 read access still has 4 ns of margin against its limit.
 
@@ -345,4 +347,37 @@ devices of 0.5 um and 6.00 ns with 28 of 0.25 um at ss, 70 C), because each shor
 halo implants of its own two ends, so the split does not converge to one figure. The 1 um
 segments were chosen, and a split whose pulse agrees with twice as many segments within 3% was
 not found.
+
+Shorter benches for the run time
+--------------------------------
+
+Three changes cut active cycles or moved work off the critical path, with no row, corner, sample
+count or cycle of a specified pattern dropped:
+
+- The retention bench held VDDA at 0.7 V for 100 ns with 14 clocked cycles in retention. It now
+  holds it for 40 ns with 10 cycles, which still write every stored word and read every word once
+  while RET is high, and it keeps the 100 ns between VDDA settling and RET falling. That is 19
+  cycles a corner instead of 23, 20 fewer over the five corners, with 0 errors at fs in the first
+  run.
+- The read current row and its planted fault ran the whole model bench, about 3 minutes a corner
+  and five corners again for the fault. They now run ``cell_read``, the model's own sense-swing
+  and read-current decks alone, in about 2 s a corner. The figures are the model's to the digit
+  (36.827 uA at ss, 17.984 uA with the narrow read stack).
+- ``make signoff`` runs the two configurations side by side, so the drawn core's DRC, LVS and
+  array read no longer wait for the whole-macro check.
+
+The write benches' faster search (Both writes in the write benches) halves their 800 runs. The
+leakage bench gained 16 read cycles for its read-back, and the decoder select row four corners
+and their fault reruns. The whole-run figures are in the datasheet's run-time table.
+
+Operating-point warning in the model bench
+------------------------------------------
+
+The model bench fails a run on any ngspice line that names a singular matrix. In the clean-clone
+run with the periphery wire, its macro read at sf printed "Warning: singular matrix: check node
+xdut.xarray.xc7_15_q" as the operating point began, then completed dynamic gmin stepping, read
+every word back right and timed the access at 1.416 ns, and the bench failed on the warning. The
+bench now passes a singular-matrix warning only when gmin or source stepping completes after it,
+and still fails on one that nothing resolves and on any error or stalled time step
+(``tests/test_model.py``). Its rerun at sf gave 4.49% against the transistors.
 
