@@ -317,20 +317,21 @@ a 1 and the write of a 0 and keeps the worse of the two. The hold SNM benches dr
      - 288.5, 7.7, 271.3 mV
      - 273.4, 8.1, 243.1 mV
    * - Write margin at 1.08 V (at least 150 mV)
-     - 721.9, 21.6, 667.1 mV
-     - 791.5, 21.7, 735.6 mV
-     - 639.0, 21.4, 585.4 mV
-     - 795.2, 21.8, 738.5 mV
-     - 639.2, 21.5, 585.4 mV
+     - 709.1, 20.0, 656.0 mV
+     - 778.6, 20.0, 726.7 mV
+     - 626.2, 20.1, 571.6 mV
+     - 782.4, 20.1, 730.9 mV
+     - 626.4, 20.0, 572.7 mV
    * - Write-ability at 1.08 V (at most 930 mV)
-     - 714.3, 22.7, 761.7 mV
-     - 785.2, 22.8, 832.4 mV
-     - 630.5, 22.8, 680.0 mV
-     - 783.6, 23.0, 831.9 mV
-     - 633.9, 22.7, 682.1 mV
+     - 726.8, 17.8, 781.5 mV
+     - 798.0, 18.0, 854.3 mV
+     - 642.9, 17.9, 696.1 mV
+     - 796.0, 18.1, 853.2 mV
+     - 646.5, 17.7, 699.3 mV
 
 The table comes from ``make stability``, which runs ``signoff sim signoff/coorbit.toml BENCH
---corner C --at vdd=V --at temp=T --samples 100`` for each bench and corner. The signed-off rows
+--corner C --at vdd=V --at temp=T --samples 100`` for each bench and corner, run again for this
+revision, whose write rows take the worse of both writes. The signed-off rows
 add write margin and write-ability at ss and sf at 70 C as well (the README's results table). The
 write margin sits far above its limit because the low-side write bitline gates a tail device, so
 the figure tracks that device's threshold more than the write's strength. Write-ability is the
@@ -884,45 +885,49 @@ Block timing
      - Budget at ss
      - Bench
    * - ACC pulse width
-     - 3.21 ns
-     - 3.99 ns
+     - 3.33 ns
+     - 4.29 ns
      - under 5 ns
      - ``ctrl_block``
    * - CLK to RDEN
-     - 0.26 ns
-     - 0.39 ns
+     - 0.31 ns
+     - 0.46 ns
      - 0.5 ns
      - ``ctrl_block``
    * - Gap from LAT fall to RDEN fall
-     - 234 ps
-     - 382 ps
+     - 228 ps
+     - 368 ps
      - more than 0
      - ``ctrl_block``
    * - Gap from RDEN fall to PRE_B fall
-     - 506 ps
-     - 844 ps
+     - 521 ps
+     - 869 ps
      - more than 0
      - ``ctrl_block``
    * - RDEN to RWL at 50%
-     - 0.23 ns
-     - 0.36 ns
+     - 0.26 ns
+     - 0.41 ns
      - 0.5 ns
      - ``decoder_block``
    * - RWL to DOUT, read of a 1
-     - 0.65 ns
-     - 1.09 ns
+     - 0.73 ns
+     - 1.24 ns
      - 1.2 ns
      - ``column_block``, extracted cells
    * - Precharge recovery to 99% of VDD
-     - 0.83 ns
-     - 1.20 ns
+     - 0.98 ns
+     - 1.42 ns
      - within the idle time
      - ``column_block``, extracted cells
 
 Each figure comes from ``signoff sim signoff/coorbit.toml BENCH --corner tt`` (or ``ss``). The
 column bench simulates 16 extracted cells, and the control and decoder benches are schematic. The
 block benches drive their inputs from sources through 1 kOhm, with capacitors for the loads of the
-other 15 columns or rows.
+other 15 columns or rows: the gate charge that each neighbour block draws plus the extracted or
+floorplan wire. The decoder bench loads each RWL with 49 fF of read-stack gates plus its wire, more
+than the 37 to 39 fF that the extracted array takes in all, so its RDEN to RWL figure is
+pessimistic. RWL to DOUT at ss now exceeds its 1.2 ns budget by 0.04 ns, because the extracted
+read bitline and the wire on LAT slow it, and the read access still has 4 ns of margin.
 
 Range crossings
 ---------------
@@ -943,15 +948,15 @@ every crossing and every row held, so no new project row was needed.
      - ff, 1.08 V, 70 C
      - ff, 1.32 V, 0 C
    * - ``ctrl_block`` ACC pulse width
-     - 3.99 ns
-     - 4.77 ns
-     - 3.53 ns
-     - 2.32 ns
+     - 4.29 ns
+     - 5.04 ns
+     - 3.78 ns
+     - 2.48 ns
    * - ``ctrl_block`` CLK to RDEN
-     - 0.394 ns
-     - 0.391 ns
-     - 0.258 ns
-     - 0.181 ns
+     - 0.462 ns
+     - 0.460 ns
+     - 0.303 ns
+     - 0.217 ns
    * - ``ctrl_block`` end-of-access order and input hold
      - kept, 0 hold errors
      - kept, 0 hold errors
@@ -963,15 +968,15 @@ every crossing and every row held, so no new project row was needed.
      - 0
      - 0
    * - ``decoder_block`` RDEN to RWL
-     - 0.359 ns
-     - 0.361 ns
-     - 0.223 ns
-     - 0.150 ns
+     - 0.415 ns
+     - 0.418 ns
+     - 0.256 ns
+     - 0.173 ns
    * - ``column_block`` RWL to DOUT, read of a 1, read errors
-     - 1.09 ns, 0
-     - 1.06 ns, 0
-     - 0.65 ns, 0
-     - 0.44 ns, 0
+     - 1.24 ns, 0
+     - 1.21 ns, 0
+     - 0.74 ns, 0
+     - 0.50 ns, 0
    * - ``read_snm``, worst of 100 samples (limit 120 mV)
      - 442.9 mV
      - 415.6 mV
@@ -982,16 +987,18 @@ every crossing and every row held, so no new project row was needed.
      - 283.8 mV
      - 249.9 mV
      - 273.9 mV
-   * - ``write_ability``, worst of 100 samples (limit 930 mV at 1.08 V)
-     - 832.4 mV
-     - 782.1 mV
-     - 680.0 mV
-     - 791.8 mV (at 1.32 V)
+   * - ``write_ability``, worse of both writes, worst of 100 samples (limit 930 mV at 1.08 V)
+     - 854.3 mV
+     - 801.6 mV
+     - 696.1 mV
+     - 807.0 mV (at 1.32 V)
 
-At ss and 70 C the access pulse reached 4.77 ns and WREN 4.98 ns in the control block's own
-bench, and PRE_B fell 6.54 ns after the rising edge. The first access after an idle clock is a
-little longer, which sets the minimum clock high time of 6.69 ns in the Timing table. At 50 MHz
-the high time is 10 ns.
+At ss and 70 C the access pulse reached 5.04 ns and WREN 5.23 ns in the control block's own
+bench, and PRE_B fell 6.85 ns after the rising edge. The first access after an idle clock is
+longer (5.62 ns in ``ctrl_timing``), which sets the minimum clock high time of 7.42 ns in the
+Timing table. At 50 MHz the high time is 10 ns. The block and write-ability rows were run again
+for the periphery with its estimated wire and the resized drivers and timer. The SNM rows come
+from the first crossing runs, since the cell has not changed.
 
 Clock held high
 ---------------
@@ -1001,7 +1008,8 @@ A read of word 0 (0x5555) is followed by CLK held high for 5 us at ff, 1.32 V, 7
 latch and restores the precharge whatever CLK does, so DOUT held 0x5555 at every sample (0 held
 errors, sampled every 1 us) and the lowest level of any RBL after the access was 1,320 mV, the full
 supply. The run used the extracted array, and an earlier one on the schematic array gave the same
-figures.
+figures. Both predate the periphery's estimated wire and the seven-device access timer, and the
+run was not repeated for them.
 
 Planted faults
 --------------
@@ -1157,7 +1165,15 @@ core-minutes with the unit tests, the layout, the extractions and the drawn core
 faults, with ``signoff/coorbit_array.toml`` finished after 4 minutes beside it. The power run,
 which started 32 minutes in, set the end of the spec check. That run failed one row, the model at
 sf (Design notes, Operating-point warning in the model bench), which the next revision mends.
-FINALRUN TWOCORE
+FINALRUN
+
+The same commit pinned to two cores (``taskset -c 0,1 bash .ci/run`` in a clean clone, beside the
+six-core run) was stopped at CI's limit of 120 minutes, still in the spec check of
+``signoff/coorbit.toml``. By then about 215 core-minutes of runs had ended: the function run, the
+five checkerboards (1,717 to 1,924 s each), both access runs, the 1,200 cell samples of the locked
+rows, the leakage run and two of the five model runs. The power run, three model runs, the five
+retention runs, the write-ability samples, the five decoder runs, the controller's benches and
+the planted faults were still to run.
 
 The run before this revision took 47 minutes 5 s and 301 core-minutes on 8 cores. This revision
 costs more, not less: the wire, the leakage read-back and the decoder row at every corner add

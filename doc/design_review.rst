@@ -161,9 +161,11 @@ Review of the signed-off macro
 The signed-off macro was read in full and run: a clean clone's CI, the access bench with its inner
 nodes written out, the control block at four corners with the timer's long device split into
 short ones, the solver settings under ngspice's rusage, and the controller against one-line slips.
-The rows below are fixed. The review's other findings, on the access timer's long device, the
-model's fitted periphery delay, the self-test bench's judgement of pass and fail_addr alone, and
-the periphery's share of the retention power, are not fixed yet.
+The rows below are fixed. The review's other findings, on the model's fitted periphery delay, the
+self-test bench's judgement of pass and fail_addr alone, and the periphery's share of the
+retention power, are not fixed yet. The access timer's long device is now seven 1 um devices in
+series, which keeps TX within 32 mV of VDD, but its pulse still moves with the split (Design
+notes, Access timer past its rails), so that finding stays open too.
 
 .. list-table::
    :header-rows: 1
