@@ -1165,7 +1165,11 @@ core-minutes with the unit tests, the layout, the extractions and the drawn core
 faults, with ``signoff/coorbit_array.toml`` finished after 4 minutes beside it. The power run,
 which started 32 minutes in, set the end of the spec check. That run failed one row, the model at
 sf (Design notes, Operating-point warning in the model bench), which the next revision mends.
-FINALRUN
+A second clean-clone run, of the commit that mends the model bench, ran on the same six cores
+(cores 2 to 7) beside the datasheet's block runs on cores 0 and 1 and took 60 minutes 53 s. It
+ended SIGNOFF PASS on both configurations: the spec check of ``signoff/coorbit.toml`` passed 22 of
+22 rows in 3,330 s and its planted faults took 290 s, with the model at sf at 4.49%. Its runs add
+up to about 330 core-minutes. No eight-core run of this revision was made.
 
 The same commit pinned to two cores (``taskset -c 0,1 bash .ci/run`` in a clean clone, beside the
 six-core run) was stopped at CI's limit of 120 minutes, still in the spec check of

@@ -68,7 +68,8 @@ The worst figures come from a clean-clone run of `.ci/run` on six cores, which r
 run` on `signoff/coorbit.toml` and on `signoff/coorbit_array.toml` (with zero DRC errors and an LVS
 match for the cell and the array). That run's only failure was the model bench at sf, whose macro
 read met a singular-matrix warning that gmin stepping resolved while the operating point was
-found; the bench now passes such a warning, and its rerun at sf gives 4.5%. FINALRUN The typical
+found; the bench now passes such a warning. A second clean-clone run of that fix on six cores
+ended SIGNOFF PASS on both configurations, with the model at sf at 4.5%. The typical
 figures come from `signoff sim signoff/coorbit.toml BENCH --corner tt` with `--samples 0` for the
 cell benches, at the row's supply unless the column names another. Read SNM equals hold SNM at the
 same supply, because the read stack never touches the storage node. Each of the four planted
