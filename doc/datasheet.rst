@@ -641,7 +641,8 @@ ADC bridge.
 
 The figures come from one run of ``signoff sim signoff/coorbit.toml bist_cosim --corner tt`` and
 ``benches/cosim/check_cosim.py`` on its log, which passes only if every figure is printed once
-with its expected value.
+with its expected value. The run predates the periphery's estimated wire and the seven-device
+access timer, and was not repeated for them.
 
 Bitcell sizing
 --------------
