@@ -260,20 +260,21 @@ class Bench:
         return {address: state.get(address, 0) for address in range(WORDS)}
 
     def cell_states(self):
-        """An .ic on the labelled Q and QB of every cell of the extracted array.
+        """An .ic on the labelled Q of every cell of the extracted array.
 
         A cell left to the operating point sits with Q = QB near half the supply, which the
-        array's symmetry keeps there, so every cell is set instead. The names are the extracted
-        array's. ngspice stops with a syntax error at an .ic whose node is missing and whose value
-        is an expression, so these decks run on the extracted array only, never with --schematic.
+        array's symmetry keeps there, so every cell is set instead. QB follows Q at the operating
+        point, and each .ic node costs time in every iteration of it, so only Q is given. The
+        names are the extracted array's. ngspice stops with a syntax error at an .ic whose node
+        is missing and whose value is an expression, so these decks run on the extracted array
+        only, never with --schematic.
         """
         array = "xarray." if self.split_supplies else "xdut.xarray."
         lines = ["", "* every cell set, none left metastable at the operating point"]
         for address, data in self.initial_state().items():
             for bit in range(BITS):
-                q, qb = ("{vdd}", "0") if (data >> bit) & 1 else ("0", "{vdd}")
-                cell = f"{array}xc{address}_{bit}_"
-                lines.append(f".ic v({cell}q)={q} v({cell}qb)={qb}")
+                level = "{vdd}" if (data >> bit) & 1 else "0"
+                lines.append(f".ic v({array}xc{address}_{bit}_q)={level}")
         return lines
 
     def tran(self):

@@ -370,8 +370,8 @@ def test_every_cell_starts_as_the_inverse_of_its_first_write():
     lines = [line for line in bench.deck().splitlines() if line.startswith(".ic ")]
     assert len(lines) == 256
     # word 0 gets 0x5555, so its bit 0 starts at 0 and its bit 1 at 1
-    assert ".ic v(xdut.xarray.xc0_0_q)=0 v(xdut.xarray.xc0_0_qb)={vdd}" in lines
-    assert ".ic v(xdut.xarray.xc0_1_q)={vdd} v(xdut.xarray.xc0_1_qb)=0" in lines
+    assert ".ic v(xdut.xarray.xc0_0_q)=0" in lines
+    assert ".ic v(xdut.xarray.xc0_1_q)={vdd}" in lines
 
 
 def test_split_puts_each_block_group_on_a_grounded_source():
@@ -386,7 +386,7 @@ def test_split_puts_each_block_group_on_a_grounded_source():
 
     # no zero-volt source floats between two nodes
     assert not re.search(r"^V\S+ (?!0 )\S+ (?!0 )\S+ 0$", deck, re.MULTILINE)
-    assert ".ic v(xarray.xc0_0_q)" in deck
+    assert ".ic v(xarray.xc0_0_q)=" in deck
 
 
 # a grounded resistor in each stand-in block draws a known current from its group's supply
