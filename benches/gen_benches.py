@@ -130,6 +130,7 @@ class Excursion:
         if bench.edge_ns(self.resumed - 1) + PERIOD_NS >= first:
             raise ValueError(f"{bench.name}: {self.name} opens a window while the clock runs")
 
+        # clear the cycle's own pause first, since the edge below counts it
         resumed = bench.cycles[self.resumed]
         resumed.pause_ns = 0.0
         resumed.ret_setup_ns = RET_SETUP_NS
@@ -372,7 +373,7 @@ def dout_checks(data, sample, counter):
 
 def rising_edges(name, start, stop):
     """Control lines that count the clock's rising edges at half supply from start to stop."""
-    return [f"let above = v(clk) gt vhalf",
+    return ["let above = v(clk) gt vhalf",
             "let points = length(above)",
             "let later = time[1,points-1]",
             f"let inside = (later ge {ns(start)}n) * (later lt {ns(stop)}n)",

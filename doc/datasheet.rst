@@ -53,7 +53,8 @@ Pins
      -
 
 Change the inputs at the falling edge of CLK. For retention, raise RET while CLK is low, lower
-VDDA no earlier than one cycle later, and release RET at least 100 ns after VDDA is back at VDD.
+VDDA no earlier than one cycle later, and release RET at least 100 ns after VDDA is back at VDD
+and at least 0.3 ns before the next rising edge of CLK. The clock may run or stop in retention.
 The cells and latches power up in unknown states, so you must write a word before you read it.
 
 Operation
@@ -101,10 +102,10 @@ change that long before the edge.
      - ff, 1.32 V, 70 C
      - Bench
    * - Read access (at most 6 ns)
-     - 1.098 ns
-     - 1.798 ns
-     - 1.762 ns
-     - 0.761 ns
+     - 1.099 ns
+     - 1.803 ns
+     - 1.780 ns
+     - 0.760 ns
      - ``access``, extracted array
    * - Output hold, edge to the first DOUT change
      - 
@@ -155,10 +156,16 @@ change that long before the edge.
      - 200 MHz
      - ``ctrl_timing``
 
-The access comes from the ``access`` bench, which times seven reads, at ss from the clean-clone CI
-run and at tt and ff from ``signoff sim signoff/coorbit.toml access --corner tt`` (or ``ff``) with
-the supply and temperature of the column. The model bench's shorter read (Model) gives its own
-figures at each corner.
+The access comes from the ``access`` bench, which writes 0x0000, 0xFFFF, 0x5555 and 0xAAAA and
+times three reads: 0xFFFF after 0x0000, so every output rises, 0x5555 after 0xFFFF, and 0xAAAA
+after 0x5555. The last was the slowest read of the earlier 11-cycle sequence (1.8036 ns against
+1.7986 ns for 0xFFFF after 0x0000 at ss, 1.08 V, 0 C, Gear at 2e-4), because each falling bitline
+then has held neighbours on both sides. At ss the figures come from the two-core clean-clone CI run
+of the final revision, and at tt and ff from ``signoff sim signoff/coorbit.toml access --corner tt --at vdd=1.2 --at
+temp=27`` (and ``--corner ff --at vdd=1.32 --at temp=70``). Against the 11-cycle sequence under
+the earlier solver setting (1.798 and 1.762 ns at ss), the access moved by +0.3% at 0 C and +1.0%
+at 70 C, of which about +0.5% is the solver setting (Design notes, Solver setting for the whole
+run).
 
 The ``ctrl_timing`` bench (``signoff sim signoff/coorbit.toml ctrl_timing --corner ss``, ``ff``,
 and ``ss --at temp=70``) simulates the control block and the decoder with one column of 16
@@ -171,7 +178,10 @@ now crosses the 16 column slices, opens them 1.68 ns after the falling edge at s
 ff). The same wire lets DIN change only 0.70 ns after the rising edge at ss. The clock high time
 must cover the access until PRE_B falls and the precharge restarts, which the first access after an
 idle clock makes longest (7.42 ns at ss, 70 C). RET must be held for the same time, because it
-gates the enables of the running access, so keep RET steady while CLK is high.
+gates the enables of the running access, so keep RET steady while CLK is high. The pins ask for a
+RET setup of 0.3 ns, more than the 0.13 ns measured at ss, because ``ctrl_timing`` does not run
+sf and fs. The checkerboard run releases RET exactly 0.3 ns before the rising edge at every
+corner and reads every word right after it.
 
 The highest frequency is 1 / (minimum high time + minimum low time), found on nominal devices
 with every access of a read, write, write, read 1, read 0 sequence checked. The minimum low time
@@ -186,11 +196,15 @@ its estimated wire, and the whole-macro benches from the extracted array.
 Power
 -----
 
-The ``power`` bench writes the inverse checkerboard into the array, then writes word i and reads
-it back for i from 0 to 15, with 0x5555 in even and 0xAAAA in odd words, so every write flips its
-cells and every read toggles all 16 outputs. It averages both supplies over the 32 alternating
-cycles at 50 MHz, and integrates the charge of each write and each read cycle from one rising edge
-to the next. The 20 fF DOUT loads are included.
+The checkerboard run, at every corner, writes the checkerboard (0x5555 in even and 0xAAAA in odd
+words), reads word 15, stays in retention, and then reads word i and writes its inverse over it
+for i from 0 to 15, so every read toggles all 16 outputs and every write flips its cells. It
+averages both supplies over these 32 alternating cycles at 50 MHz, and integrates the charge of
+each read and each write cycle from one rising edge to the next. The 20 fF DOUT loads are
+included. The inputs change at the falling edge, so each cycle's energy includes the decoding of
+the next cycle's address and data. Against the power bench of earlier revisions, which wrote each
+word before reading it, energy moves from the reads to the writes (1.035 and 1.314 pJ against
+0.970 and 1.365 pJ at tt), and their sum stays within 0.6%.
 
 .. list-table::
    :header-rows: 1
@@ -201,38 +215,152 @@ to the next. The 20 fF DOUT loads are included.
      - Energy per write
      - Energy per read
    * - tt, 1.2 V, 27 C
-     - 58.4 uW
-     - 4.05 uW
-     - 0.970 pJ
-     - 1.365 pJ
-   * - ff, 1.2 V, 27 C
-     - 60.3 uW
-     - 4.07 uW
-     - 1.004 pJ
-     - 1.409 pJ
+     - 58.73 uW
+     - 3.99 uW
+     - 1.035 pJ
+     - 1.314 pJ
+   * - ss, 1.08 V, 0 C
+     - 46.40 uW
+     - 3.60 uW
+     - 0.820 pJ
+     - 1.036 pJ
    * - ff, 1.32 V, 70 C
-     - 75.2 uW
-     - 5.03 uW
-     - 1.254 pJ
-     - 1.754 pJ
+     - 75.83 uW
+     - 5.05 uW
+     - 1.339 pJ
+     - 1.694 pJ
+   * - sf, 1.08 V, 0 C
+     - 47.19 uW
+     - 3.57 uW
+     - 0.835 pJ
+     - 1.053 pJ
+   * - fs, 1.08 V, 70 C
+     - 47.67 uW
+     - 3.22 uW
+     - 0.840 pJ
+     - 1.066 pJ
 
-The tt line comes from the clean-clone CI run, and each ff line from one run of ``signoff sim
-signoff/coorbit.toml power --corner ff`` with the supply and temperature of the line, extracted
-array with the schematic periphery and its estimated wire. Every run read its words back with 0
-errors. The specification's limit of 60 uW applies at tt, 1.2 V, 27 C only, where the macro has
-1.6 uW in hand. At ff, 1.32 V, 70 C the macro draws 75.2 uW at 50 MHz, mostly because the switched
-energy grows with the square of the supply (1.21 times from 1.2 to 1.32 V), so budget that figure
-for a fast die at the high supply.
+Each line comes from the checkerboard run at that corner in the clean-clone CI runs (the same to
+five digits on eight and on two cores),
+extracted array with the schematic periphery and its estimated wire, and every run read its words
+back with 0 errors. The
+specification's limit of 60 uW applies at tt, 1.2 V, 27 C only, where the macro has 1.27 uW (2.1%)
+in hand. The switched energy grows with the square of the supply, so budget the ff line for a fast
+die at the high supply.
+
+The split of the power by block comes from the ``split`` bench, the same checkerboard run with
+the macro's blocks placed at the top level and each block group fed from a VDD source of its own
+(``signoff sim signoff/coorbit.toml split --corner tt,ff``, extracted array, schematic periphery).
+The groups add up to the run's VDD power, and VDDA is the array's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt, 1.2 V, 27 C
+     - ff, 1.32 V, 70 C
+   * - Control, input latches and access timer
+     - 19.80 uW
+     - 26.07 uW
+   * - Write drivers
+     - 13.27 uW
+     - 17.14 uW
+   * - Sense stages and output latches, with the 20 fF DOUT loads
+     - 10.12 uW
+     - 13.14 uW
+   * - Precharge devices
+     - 7.43 uW
+     - 9.08 uW
+   * - Decoder and wordline drivers
+     - 4.12 uW
+     - 5.35 uW
+   * - Array (VDDA)
+     - 3.99 uW
+     - 5.04 uW
+   * - Total
+     - 58.73 uW
+     - 75.83 uW
+
+The checkerboard run
+~~~~~~~~~~~~~~~~~~~~
+
+One transient a corner carries the checkerboard, the retention stay, the standby currents and the
+average power, with the phases below. Its ``errors`` count every wrong word of every read of the
+run, DOUT changed while RET is high, and every failed window check, so the power and standby
+figures come from a macro that kept and returned its data.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 56
+
+   * - Phase
+     - Active cycles
+     - Figures
+   * - Write the checkerboard P into words 0 to 15
+     - 16
+     -
+   * - Read word 15, so DOUT is defined and the next read toggles every output
+     - 1
+     -
+   * - RET high at the falling edge, VDDA down to 0.7 V over 20 ns a cycle later, then a write of
+       the inverse data and a read at 0.7 V with the clock running
+     - 4
+     - ``ret_errors``: DOUT sampled before each edge and in the stay must hold word 15
+   * - Clock stopped after the last falling edge, VDDA at 0.7 V, two 5 us windows that open
+       200 us and 210 us after RET
+     - none
+     - ``leak_na_per_bit_w1`` and ``_w2`` (VDDA a bit), ``periphery_na_per_bit_w1`` and ``_w2``
+       (VDD a bit), ``leak_na_per_bit`` and ``periphery_na_per_bit`` (the larger window),
+       ``retention_nw``. Each window must see VDDA within 1% of 0.7 V and the clock low, and the
+       two windows must agree within 5% on each supply.
+   * - VDDA back over 20 ns, RET low 100 ns later and 0.3 ns before the next rising edge
+     - none
+     -
+   * - Read word i, then write the inverse of P into word i, for i from 0 to 15
+     - 32
+     - ``power_uw``, ``power_vdda_uw``, ``energy_write_pj``, ``energy_read_pj``; the window must
+       hold exactly 32 rising clock edges and VDDA at 0.95 VDD or more. The reads count in
+       ``ret_errors`` as well.
+   * - Read the inverse of P from words 0 to 15
+     - 16
+     - ``errors``, ``bit_errors`` and ``reads`` (33 reads) over the whole run
+
+Every window and every integral is placed from the edge times that count the stopped clock. The
+transient's maximum step is 1 us, so the stay of about 215 us costs a few hundred time points, and
+the truncation error sets the step in the active cycles. At tt the same sequence with the earlier
+1 ns maximum step, its stay shortened to 0.5 us because the active cycles do not see its length,
+gave the power and the energy of a write and of a read within 0.06% of the same sequence with the
+1 us step (58.749 against 58.741 uW, 1.0345 against 1.0351 pJ, 1.3153 against 1.3146 pJ), with
+every read right. Both were single runs outside CI under the sign-off's solver setting.
+
+The ``function`` bench of earlier revisions carried 14 more mixed cycles after its 16 writes and
+16 reads. Each of their cases is still run, by the checkerboard run at every corner or by the
+``access`` bench at ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case of the 14 mixed cycles
+     - Where it runs now
+   * - Inverse data written to adjacent words (0x5555 to word 4, then 0xAAAA to word 5)
+     - The 16 checkerboard writes, and the 16 writes of the inverse
+   * - A read right after a write to the word before (word 5 after the write to word 6)
+     - Every read of the alternating phase follows the write of the inverse into the word before
+   * - DOUT held through the next write until the next read
+     - Every read of the alternating phase is followed by a write, and DOUT is checked just before
+       the next read's edge
+   * - Two reads of inverse words back to back (words 6 and 7)
+     - The 16 reads of the inverse, adjacent words holding inverse data
+   * - All ones and all zeros (0xFFFF to word 8, 0x0000 to words 9 and 10), every bit
+       switching the same way
+     - The ``access`` bench writes 0x0000 and 0xFFFF and reads 0xFFFF right after 0x0000, at ss,
+       1.08 V, 0 C and 70 C. Every changing bit is timed, so a wrong bit fails the access row.
 
 Retention power
 ~~~~~~~~~~~~~~~
 
 In retention the array alone draws what the specification counts, but the periphery stays at VDD
-and draws more. The ``leakage`` bench writes a checkerboard through the pins in 16 cycles, raises
-RET, stops the clock and lowers VDDA to 0.7 V, then averages both supply currents over 200 ns.
-It then restores VDDA, releases RET and reads the checkerboard back, and ``leakage_function``
-holds that read-back to 0 errors at ff, 70 C (0 in the clean-clone CI run), so the figures come
-from a macro that kept its data.
+and draws more. Both come from the checkerboard run's two standby windows.
 
 .. list-table::
    :header-rows: 1
@@ -242,46 +370,67 @@ from a macro that kept its data.
      - VDD a bit, periphery
      - Total retention power, VDD and VDDA
    * - tt, 1.2 V, 27 C
-     - 0.028 nA
-     - 0.084 nA
-     - 30.8 nW
-   * - tt, 1.2 V, 70 C
-     - 0.077 nA
-     - 0.228 nA
-     - 84.0 nW
+     - 0.0071 nA
+     - 0.0577 nA
+     - 19.0 nW
+   * - ss, 1.08 V, 0 C
+     - 0.00018 nA
+     - 0.0047 nA
+     - 1.3 nW
    * - ff, 1.32 V, 70 C
-     - 0.443 nA
-     - 1.524 nA
-     - 594 nW
+     - 0.408 nA
+     - 1.600 nA
+     - 614 nW
+   * - sf, 1.08 V, 0 C
+     - 0.0023 nA
+     - 0.0284 nA
+     - 8.3 nW
+   * - fs, 1.08 V, 70 C
+     - 0.111 nA
+     - 0.164 nA
+     - 65.0 nW
 
-Each line is one run of ``signoff sim signoff/coorbit.toml leakage`` on the extracted array, the
-ff line from the clean-clone CI run, and every run read the checkerboard back with 0 errors. The specification's limit of 1 nA a bit applies to VDDA at ff,
-70 C. The split of the periphery's current by block comes from ``leakage_split``, the same sequence
-with the macro's blocks placed at the top level so that a current probe sits on each block's VDD
-terminal, at ff, 1.32 V, 70 C.
+Each line comes from the checkerboard run at that corner in the clean-clone CI runs (the same to
+five digits on eight and on two cores),
+extracted array with the schematic periphery, and every run read the checkerboard back with 0
+errors. The specification's limit of 1 nA a bit applies to VDDA at ff, 70 C. The windows open
+200 us after RET, where the two windows agree within 1% at every corner. Earlier revisions
+averaged over 300 to 500 ns after RET, before the cells' floating nodes had settled, and read
+0.028 nA (VDDA) and 0.084 nA (VDD) a bit at tt, 27 C, and 0.443 and 1.524 nA at ff, 70 C.
+
+The split of the periphery's standby current by block comes from the same ``split`` runs, in the
+second window. It adds up to the periphery figure of the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - VDD current a bit
-   * - Decoder
-     - 0.464 nA
-   * - Control and input latches
-     - 0.451 nA
+     - VDD current a bit, tt, 1.2 V, 27 C
+     - VDD current a bit, ff, 1.32 V, 70 C
+   * - Decoder and wordline drivers
+     - 0.0120 nA
+     - 0.476 nA
+   * - Control, input latches and access timer
+     - 0.0307 nA
+     - 0.458 nA
    * - Sense stages and output latches
-     - 0.407 nA
+     - 0.0084 nA
+     - 0.399 nA
    * - Write drivers
-     - 0.218 nA
+     - 0.0038 nA
+     - 0.174 nA
    * - Precharge devices
-     - 0.041 nA
+     - 0.0028 nA
+     - 0.093 nA
+   * - Periphery
+     - 0.0577 nA
+     - 1.600 nA
 
-The split comes from ``leakage_split`` on the schematic array, with the periphery as it was before
-it carried estimated wire and before its write driver, DOUT driver and access timer were resized,
-and adds up to that run's periphery figure (1.582 nA) within 0.1%. It was not repeated on the
-present periphery. The same split on the extracted array stopped at 2.6 ns, during the power-up
-settling, with "timestep too small" on the clock pin, and a split of the power run by block
-(``power_split``) stopped in the same way at its first time point, so neither is given.
+At ff, 70 C the decoder, the control block and the sense stages draw 83% of the periphery's
+current. The earlier split of the schematic array before the wire and the driver changes
+(0.464, 0.451, 0.407, 0.218 and 0.041 nA in the same order) is close for the decoder, the
+control block and the sense stages. The write drivers, whose pull-ups were narrowed since, draw
+less, and the precharge devices more.
 
 Stability
 ---------
@@ -817,29 +966,25 @@ which the benches add 10 fF.
    * - DIN0 to DIN15
      - 0.81 to 0.82 fF (with the DIN latches open)
 
-The retention benches simulate these VDDA steps, each with RET raised while CLK is low:
+The checkerboard run simulates this retention entry and exit at every corner:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - VDDA falls
-     - At 0.7 V
-     - VDDA rises
-     - RET falls
-     - Clock
-   * - ``retention``
-     - over 20 ns, one cycle after RET rises
-     - 40 ns
-     - over 20 ns
-     - 100 ns after VDDA is back
-     - running, with 10 writes and reads in retention
-   * - ``leakage``
-     - over 100 ns, one cycle after RET rises
-     - 400 ns, currents averaged over the last 200 ns
-     - over 20 ns
-     - 100 ns after VDDA is back
-     - stopped low from RET to the read-back
+   * - Step
+     - Time
+   * - RET rises, while CLK is low
+     - at the falling edge after the read of word 15 (350 ns)
+   * - VDDA falls from VDD to 0.7 V
+     - over 20 ns, one cycle after RET rises (370 to 390 ns)
+   * - Clock running with RET high
+     - four cycles, two of them at 0.7 V, with a write and a read attempted
+   * - Clock stopped low, VDDA at 0.7 V
+     - from 430 ns until the clock restarts, 215 us in all
+   * - VDDA rises back to VDD
+     - over 20 ns, 215.35 to 215.37 us
+   * - RET falls
+     - 100 ns after VDDA is back, and 0.3 ns before the next rising edge of CLK
 
 Periphery
 ---------
@@ -1053,136 +1198,136 @@ six-core clean-clone CI run (Simulation time), and every fault was caught.
 Simulation time
 ---------------
 
-Every run uses one ngspice thread, Gear integration with a relative tolerance of 1e-4 and an
-absolute voltage tolerance of 10 uV, and KLU. Each whole-macro bench may run for 60 minutes
-(``minutes = 60``). ``make signoff`` runs the two configurations side by side. The sign-off tool
-starts the runs in the order of the rows, the locked rows first, so the checkerboards start at
-once and the power run starts only after the cell samples.
+Every run uses one ngspice thread, Gear integration with a relative tolerance of 2e-4, an absolute
+voltage tolerance of 10 uV and KLU, in both configurations. ``array_read`` tightens the
+truncation tolerance for its one read (Design notes, Array read with the step set by the
+truncation error). ``make signoff`` runs the two configurations side by side, and the sign-off
+tool starts the runs in the order of the rows, the locked rows first.
 
-On the 11-cycle ``access`` bench at ss, 1.08 V, 0 C, about 90% of the time is spent evaluating
-the 3,918 PSP transistors, at about four Newton iterations a time point, and a quarter of the time
-points are rejected by the truncation error. The design notes (Solver settings against run time)
-record the settings that were tried. Trapezoidal integration cut the Newton iterations by 18 to
-21%, but it stopped one run with "timestep too small", so the sign-off keeps Gear. The periphery
-wire added about 18% to the cost of a cycle.
+About 90% of a whole-macro run is spent evaluating the 3,918 PSP transistors, at about four
+Newton iterations a time point, and the kit's compiled models have no bypass, so every device is
+evaluated in every iteration. A cycle costs about the same whatever its length, because most time
+points fall after the clock edges. The stopped clock of the retention stay costs little, since
+the transient's maximum step is 1 us. On the checkerboard run at ss, 1.08 V, 0 C, Gear at 2e-4
+took 63,450 Newton iterations against 78,322 at 1e-4, 19.0% fewer (Design notes, Solver setting
+for the whole run).
 
-The table gives each bench's active cycles (clock cycles with the macro switching; a stopped clock
-costs little) and its runs, before and after this revision. Before is the clean-clone run with the
-model and controller added (8 cores, with one more whole-macro run beside it). After is the
-clean-clone run of the revision on six cores (cores 2 to 7 of the machine, with the two-core run
-on cores 0 and 1 beside it), from the start and end times of each run's log.
+The table gives each bench's active cycles (clock cycles with the macro switching) and runs, and
+the core-minutes of each bench in the clean-clone runs before and after this revision. Before is
+the six-core run of the revision with periphery wire. After gives the eight-core run and the
+two-core run (``taskset -c 0,1``, nothing else on the machine), from the start and end times of
+each run's log.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Active cycles a run
-     - Runs
-     - Seconds a run, before
-     - Seconds a run, after
-     - Core-minutes, after
-   * - ``checkerboard``
-     - 64
-     - 5
-     - 1,587 to 1,674
-     - 1,697 to 1,843
+     - Active cycles a run, before and after
+     - Runs, before and after
+     - Core-minutes, before
+     - Core-minutes, after, 8 cores
+     - Core-minutes, after, 2 cores
+   * - ``checkerboard``, with the retention stay, standby windows and power
+     - 64, then 69
+     - 5, 5
      - 145.8
+     - 155.0
+     - 148.0
    * - ``retention``
-     - 23 before, 19 after
-     - 5
-     - 440 to 494
-     - 423 to 471
+     - 19, then none
+     - 5, 0
      - 36.8
+     - 0
+     - 0
    * - ``power``
-     - 49
-     - 1
-     - 1,202
-     - 1,441
+     - 49, then none
+     - 1, 0
      - 24.0
-   * - ``function``
-     - 46
-     - 1
-     - 1,194
-     - 1,270
-     - 21.2
-   * - ``decoder_block``
-     - 32, block alone
-     - 1 and 1 for its fault before, 5 and 5 after
-     - 80
-     - 96 to 110, fault runs 110 to 149
-     - 19.1
-   * - ``model``
-     - 5, and 159 DC runs
-     - 5, and 5 for the circuit fault before
-     - 296 to 303
-     - 164 to 243
-     - 17.4
+     - 0
+     - 0
    * - ``leakage``
-     - 16 before, 32 after (the read-back)
-     - 1
-     - 382
-     - 940
+     - 32, then none
+     - 1, 0
      - 15.7
-   * - ``array_read`` (``signoff/coorbit_array.toml``)
-     - one read of the extracted array
-     - 3
-     - not recorded
-     - 228 to 238
-     - 11.6
+     - 0
+     - 0
+   * - ``function``
+     - 46, then 32
+     - 1, 1
+     - 21.2
+     - 15.9
+     - 17.8
+   * - ``model``
+     - 5 and 159 DC runs
+     - 5, 5
+     - 17.4
+     - 23.0
+     - 24.4
    * - ``access``
-     - 11
-     - 2
-     - 326 and 337
-     - 316 and 335
+     - 11, then 8
+     - 2, 2
      - 10.8
+     - 12.1
+     - 7.8
+   * - ``decoder_block``, and its fault
+     - 32, block alone
+     - 5 and 5, then 5 and 1
+     - 19.1
+     - 11.5
+     - 12.2
+   * - ``array_read`` (``signoff/coorbit_array.toml``)
+     - one read
+     - 3, 3
+     - 11.6
+     - 7.1
+     - 6.8
    * - ``write_margin`` and ``write_ability``
-     - DC, both writes after
-     - 800
-     - about 1
-     - 0.5 to 1.1
+     - DC
+     - 800, 800
      - 8.2
+     - 8.9
+     - 10.1
    * - ``read_snm`` and ``hold_snm``
      - DC
-     - 1,005
-     - about 0.4
-     - 0.3 to 0.7
+     - 1,005, 1,010
      - 6.5
-   * - ``bist_flow``, ``bist``, ``bist_reset``
+     - 7.6
+     - 8.2
+   * - ``bist_flow``, ``bist``, ``bist_reset`` and the logic fault
      - logic
-     - 3, and 1 for the logic fault
-     - 95, 9 and under 1
-     - 128, 10 and under 1, fault run 19
+     - 4, 4
      - 2.6
-   * - ``cell_read``
+     - 2.3
+     - 3.0
+   * - ``cell_read`` and the circuit fault
      - DC
-     - 5, and 5 for the circuit fault
-     - not built then
-     - 1 to 2
+     - 10, 10
      - 0.2
+     - 0.3
+     - 0.3
+   * - Total of the sign-off runs, with extraction, DRC and LVS
+     -
+     -
+     - about 330
+     - 245
+     - 241
 
-The six-core run took 62 minutes 9 s from the start of ``.ci/run`` to its end, about 320
-core-minutes with the unit tests, the layout, the extractions and the drawn core's DRC and LVS:
-56 minutes for the spec check of ``signoff/coorbit.toml`` and 6 minutes for its three planted
-faults, with ``signoff/coorbit_array.toml`` finished after 4 minutes beside it. The power run,
-which started 32 minutes in, set the end of the spec check. That run failed one row, the model at
-sf (Design notes, Operating-point warning in the model bench), which the next revision mends.
-A second clean-clone run, of the commit that mends the model bench, ran on the same six cores
-(cores 2 to 7) beside the datasheet's block runs on cores 0 and 1 and took 60 minutes 53 s. It
-ended SIGNOFF PASS on both configurations: the spec check of ``signoff/coorbit.toml`` passed 22 of
-22 rows in 3,330 s and its planted faults took 290 s, with the model at sf at 4.49%. Its runs add
-up to about 330 core-minutes. No eight-core run of this revision was made.
+The eight-core run took 34 minutes 12 s from the start of ``.ci/run`` to its end and ended
+SIGNOFF PASS on both configurations. It ran the commit before the last code change, which set Q
+and QB of every cell by ``.ic`` where the final revision sets Q alone; that change saves about
+38 s of operating point in each of the 13 whole-macro runs and changes no figure (Design notes,
+Metastable cells at the operating point). The two-core run of the final revision (``taskset -c
+0,1 bash .ci/run`` in a clean clone with an empty HOME, nothing else on the machine) took
+117 minutes 56 s and ended SIGNOFF PASS on both configurations: 116 minutes for the spec check of
+``signoff/coorbit.toml`` and 93 s for its planted faults. The five checkerboard runs took 1,603 to
+1,998 s each there, about 27 s a cycle, and the first shared its two cores with the function run
+and the drawn core's checks for its first 18 minutes.
 
-The same commit pinned to two cores (``taskset -c 0,1 bash .ci/run`` in a clean clone, beside the
-six-core run) was stopped at CI's limit of 120 minutes, still in the spec check of
-``signoff/coorbit.toml``. By then about 215 core-minutes of runs had ended: the function run, the
-five checkerboards (1,717 to 1,924 s each), both access runs, the 1,200 cell samples of the locked
-rows, the leakage run and two of the five model runs. The power run, three model runs, the five
-retention runs, the write-ability samples, the five decoder runs, the controller's benches and
-the planted faults were still to run.
-
-The run before this revision took 47 minutes 5 s and 301 core-minutes on 8 cores. This revision
-costs more, not less: the wire, the leakage read-back and the decoder row at every corner add
-more than the shorter retention bench, the short read-current bench and the faster write search
-save. Neither aim is met, 30 minutes on 8 cores nor 100 minutes on two cores, so ``ci_time``
-stays in ``signoff/pending``. On two cores the run also passes CI's limit of 120 minutes, so a
-two-core machine cannot land a change until the whole-macro runs cost less.
+The run costs about 245 core-minutes, against about 330 before this revision and the 200 that
+two cores need for 100 minutes. The checkerboard runs alone take 148 to 155 of them: 69 active
+cycles at about 27 s a cycle, where the plan assumed 22 to 24 s. The model bench, 23 to 24
+core-minutes against 14 planned, is set by its macro read, which runs beside the DC runs. Both
+aims are missed, 30 minutes on eight cores and 100 minutes on two, and the two-core run also
+misses the 110 minutes that a slower machine needs to stay inside CI's limit of 120, so ``ci_time``
+stays in ``signoff/pending`` with these figures. An input stage that holds AQ and DQ until the
+rising edge, which would move the low phase's switching into the access, was not tried.

@@ -381,3 +381,157 @@ bench now passes a singular-matrix warning only when gmin or source stepping com
 and still fails on one that nothing resolves and on any error or stalled time step
 (``tests/test_model.py``). Its rerun at sf gave 4.49% against the transistors.
 
+
+Metastable cells at the operating point
+---------------------------------------
+
+Every whole-macro run started with all 256 cells at Q = QB, 0.535 V at tt and 0.522 V at ss,
+because the extracted array is symmetric and nothing sets a cell before the first write. Each cell
+then draws about 1 uA of crowbar current from VDDA (266 uA in all at tt), and the model bench's
+singular-matrix warning on a cell's Q node came from there. The generator now puts an ``.ic`` on
+the labelled Q of every extracted cell, each word set to the inverse of its first write, so the
+first write flips every cell, and QB follows at the operating point. ngspice stops with a syntax
+error at an ``.ic`` whose node is missing and whose value is an expression, so the macro decks
+run on the extracted array only.
+
+Each ``.ic`` node costs time in every iteration of the operating point. On the access bench at
+ss, 0 C, a run of the 349 iterations of the operating point and a 2 ns transient spent 86 s in
+matrix loading with an ``.ic`` on Q and QB, 48 s with Q alone and 12 s with none, and the
+transient's share did not change. So only Q is set. A ``.nodeset`` on Q instead cost 24 s but left every cell set to 0 at Q = QB again.
+
+With every cell set, the model bench's macro read at sf still printed one singular-matrix
+warning as the operating point began, and dynamic gmin stepping resolved it (model at sf 4.28%).
+It named the internal gate node of one read device (cell 7, 12) with Q set alone, and a floating
+write tail (``xc8_11_xr``) with Q and QB set. Setting the write tails and the read stack nodes to
+VSS as well moved it to the same read device and made the periphery's standby current settle
+more slowly, so those nodes are left to the operating point, where they sit at the balance of
+their leakage currents. The model bench keeps passing a warning that gmin stepping resolves.
+
+Stalled split benches
+---------------------
+
+``power_split`` and ``leakage_split`` placed the macro's blocks at the top level and took each
+block's current through ngspice's terminal probe (``.probe i(XDEC:39)``), which inserts a
+zero-volt source between VDD and the block. Both stopped with "timestep too small" on ``clk``
+before any input moved. The same deck was run for 60 ns at tt (Gear, relative tolerance 2e-4,
+KLU unless stated) with one thing changed at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Result
+   * - Terminal probes, cells metastable, tolerance 1e-4
+     - stops at 20 ps
+   * - Terminal probes, cells set by ``.ic``
+     - stops at 1.73 ns (2.03 ns at 1e-4), about 30 Newton iterations a point
+   * - No probes, cells set by ``.ic``
+     - 60 ns in 430 points, 2,005 iterations (trapezoidal: 421 points, 2,010)
+   * - Zero-volt sources written in the netlist, cells set by ``.ic``
+     - stops at 20.7 ns in the whole deck and at 0.52 ns in the 60 ns deck
+   * - The same, absolute current tolerance 100 pA or 1 nA
+     - stops at 96 ps and 192 ps
+   * - The same, without KLU
+     - 60 ns in 415 points, 2,037 iterations
+   * - A grounded source of its own for each block, KLU
+     - 60 ns in 415 points, 2,036 iterations
+
+So the stall comes from zero-volt sources floating between two nodes, which the probe inserts,
+under the KLU solver. The split bench (``split``) now gives each block group (decoder, control
+and input latches, sense stages, write drivers, precharge devices) a grounded VDD source of its
+own, which is the same circuit, and runs with the sign-off's solver setting. KLU stays for every
+bench, because it saves about a third of the run time. The bench is the checkerboard run itself,
+so it reports the standby split in the second window and the power split over the alternating
+cycles of one run.
+
+Solver setting for the whole run
+--------------------------------
+
+With every cell set by ``.ic``, the new checkerboard run (69 active cycles and the stay in
+retention) was run at ss, 1.08 V, 0 C under three settings, with ngspice's ``rusage all`` (four
+to eight runs sharing eight cores, so the seconds compare only roughly):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time points (rejected)
+     - Newton iterations
+     - Power
+     - Energy per write, per read
+   * - Gear, relative tolerance 1e-4 (the earlier setting)
+     - 19,394 (4,883)
+     - 78,322
+     - 46.51 uW
+     - 0.8207, 1.0397 pJ
+   * - Gear, relative tolerance 2e-4
+     - 14,609 (3,360)
+     - 63,450 (19.0% fewer)
+     - 46.40 uW
+     - 0.8196, 1.0363 pJ
+   * - Trapezoidal, relative tolerance 1e-4
+     - 14,234 (3,590)
+     - 61,414 (21.6% fewer)
+     - 46.76 uW
+     - 0.8253, 1.0452 pJ
+
+On the ``access`` bench at ss, 1.08 V, Gear at 2e-4 took 6,471 iterations against 8,081 at 1e-4
+(0 C) and 6,231 against 7,654 (70 C), and moved the access by +0.5% at both temperatures
+(1.8069 against 1.7975 ns, and 1.7792 against 1.7706 ns). Gear at 2e-4 moves every figure by
+0.6% or less and trapezoidal integration by up to 0.6% as well. Both cut more than the 17% that
+the run-time budget needs. Gear at 2e-4 is the sign-off setting for both configurations, because
+it moves the figures least and Gear damps the ringing that trapezoidal integration can leave on
+stiff nodes. Trapezoidal integration had also stopped the split bench, whose cause is above, and
+a checkerboard run at 2e-4, and it was not tried again on every deck.
+
+Standby windows at ss, 0 C
+--------------------------
+
+With the windows at 50 and 60 us after RET, the checkerboard run at ss, 1.08 V, 0 C failed its
+own window check under every solver setting: the array current fell from 0.2515 to 0.2348 pA a
+bit between the windows (7%), while every read was right. A run that held retention for 1 ms at
+ss, 0 C gave the array current against the time after RET:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after RET
+     - 10 us
+     - 50 us
+     - 100 us
+     - 200 us
+     - 400 us
+     - 700 us
+   * - VDDA current, whole array
+     - 157 pA
+     - 65.1 pA
+     - 52.0 pA
+     - 45.3 pA
+     - 41.9 pA
+     - 40.4 pA
+
+The periphery current settled within 1% by 50 us. At 0 C the cells' leakage currents are a few
+femtoamperes, and the array current still falls 1.3% in 10 us at 100 us and about 0.4% at
+200 us. The windows now open
+200 us and 210 us after RET. The extra 150 us of stopped clock costs about 150 time points at
+the 1 us maximum step.
+
+Time points past 100 us
+-----------------------
+
+The generator wrote every time with ``%g``, which keeps six digits. Once the stay moved the
+later edges past 100 us, the RET release at 215,469.9 ns and the clock edge at 215,470.3 ns were
+both written as 215,470 ns, so RET would have fallen with the clock. The retention timing test
+found it. Every time is now written to 1 ps.
+
+Array read with the step set by the truncation error
+----------------------------------------------------
+
+``array_read`` ran ``tran 10p 14n``, 1,400 forced points for one read. With a 1 ns maximum step
+the truncation error sets the step, and the figure under Gear at 2e-4 moved from 0.2617 to
+0.2593 ns at tt (-0.9%), 0.4203 to 0.4183 ns at ss and 0.1833 to 0.1822 ns at ff. A 100 ps or
+200 ps maximum step gave the same 0.2586 to 0.2593 ns, so the step limit was not the cause. A
+truncation tolerance of 1 (``option trtol=1`` in the deck, against ngspice's 7) gave 0.2609 ns
+at tt in 268 time points, within 0.3% of the forced steps, and 0.4196 and 0.1833 ns at ss and ff
+(0.4203 and 0.1833 ns with forced steps), and the deck keeps it. Against the earlier figures under
+ngspice's default tolerances (0.262, 0.421 and 0.183 ns) the row moved by -0.4%, -0.3% and +0.2%.

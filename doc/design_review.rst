@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice by reading and hand calculation, before any circuit was simulated, the
-first circuit was reviewed once it was built, and the signed-off macro was reviewed with runs of
-its own.
+first circuit was reviewed once it was built, and the signed-off macro and its revision with
+periphery wire were reviewed with runs of their own.
 Each finding below is a case that fails on the plan as first written. The table gives its fix and
 the bench or row that now covers it. Rows that name a bench refer to ``signoff/coorbit.toml``.
 
@@ -195,9 +195,11 @@ notes, Access timer past its rails), so that finding stays open too.
        ``tests/test_write_benches.py`` with a stand-in cell whose two writes differ in both orders.
    * - The power and leakage benches print their figures whether or not the macro worked.
      - serious
-     - The leakage bench reads the checkerboard back after RET falls with VDDA back at the
-       supply, and both benches' read errors become rows.
-     - ``power_function`` at tt and ``leakage_function`` at ff, 70 C.
+     - The leakage bench read the checkerboard back after RET fell with VDDA back at the
+       supply, and both benches' read errors became rows. Both runs are now phases of the
+       checkerboard run, whose row counts every read of the run.
+     - ``checkerboard`` at every corner, with the power and standby leakage rows on the same
+       run.
    * - The hold SNM bench drives RBL at the array's 0.7 V in retention, not at the powered
        periphery's supply.
      - minor
@@ -232,4 +234,63 @@ notes, Access timer past its rails), so that finding stays open too.
        0.7 V for 40 ns with 10 clocked cycles in retention, and the read current row runs on its
        own short bench, which the circuit fault reruns.
      - The run-time table in the datasheet.
+
+Review of the run with periphery wire
+-------------------------------------
+
+The revision with the periphery wire was read and run again: a clean clone's CI, a fresh clone
+tried as a new user would, the access bench under four solver settings and with its inner nodes
+written out, and held-out random traffic at two new corner points. The plan's shared checkerboard
+run was then checked by hand against the specification, the locked rows and the generator. Every
+row below is fixed, apart from the two-core run time of the first, which is still over its aim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - The run with the periphery wire needs about 330 core-minutes, so a machine with two cores
+       stops at CI's 120 minutes with 215 core-minutes done.
+     - serious
+     - One checkerboard run a corner carries the retention stay, the standby leakage and the
+       average power, and the retention, leakage and power benches are gone. The function bench
+       keeps its 16 writes and 16 reads, the access bench keeps the six cycles that set up its
+       slowest read, the decoder fault runs a typical-corner row, ``array_read`` lets the
+       truncation error set its step, and Gear at a relative tolerance of 2e-4 was chosen on the
+       whole checkerboard run.
+     - The run-time table in the datasheet, with the eight-core and the pinned two-core runs of a
+       clean clone. The two-core run ended SIGNOFF PASS in 117 minutes 56 s, inside CI's 120 but
+       over the 110 aimed at, so the CI time stays in ``signoff/pending``.
+   * - "Timestep too small" on the clock pin recurs under small changes and stops both split
+       benches, and every whole-macro run starts with all 256 cells metastable.
+     - serious
+     - Every cell is set by an ``.ic`` on its labelled Q and QB. The split stall came from the
+       zero-volt sources that ngspice's terminal probe floats between VDD and each block, under
+       KLU (Design notes, Stalled split benches), so the split bench gives each block group a
+       grounded source of its own.
+     - ``split`` at tt and at ff, 70 C, run to its end, and every whole-macro deck of the
+       sign-off at its corners under the chosen setting.
+   * - ``array_read`` forces 1,400 time points for one read.
+     - minor
+     - A 1 ns maximum step with a truncation tolerance of 1, so the truncation error sets the
+       step.
+     - ``array_read`` at tt, ss and ff, within 0.5% of the run with forced 10 ps steps (Design
+       notes, Array read with the step set by the truncation error).
+   * - The first budget for the shared run took its cost a cycle from the access bench before the
+       wire, and came out at 208 to 265 core-minutes against about 200.
+     - serious
+     - The budget is rebuilt from the whole checkerboard run with the wire, and the solver setting
+       is held to a measured cut on that run (19.0% fewer Newton iterations at ss).
+     - The run-time table on both machines, and the design note Solver setting for the whole
+       run.
+   * - Windows placed from the plain edge times land in the stopped clock after the stay, where a
+       power near 0.03 uW passes a row with only a maximum.
+     - serious
+     - Every window and every energy integral is placed from the edge times that count the
+       pauses. Inside the power window the run counts the rising clock edges (exactly 32) and the
+       lowest VDDA (at least 0.95 VDD), and inside each standby window the VDDA level and a
+       stopped clock. A failed check is added to the run's errors.
+     - ``tests/test_benches.py``: a pause before a window moves it, the power window holds 32
+       edges of the generated clock, and a stand-in macro gives known power, energy and standby
+       currents, fails windows that disagree by more than 5%, and counts DOUT changed in
+       retention and words lost.
 

@@ -38,24 +38,23 @@ extracted cell, and the last column names the run. Rows marked pending are liste
 |---|---|---|---|---|---|
 | Function, words read back wrong (whole macro) | 0 | 0 | 0 (tt only) | extracted array | met |
 | Checkerboard and inverse, bits read back wrong, 50 MHz | 0 | 0 | 0 (all five corners) | extracted array | met |
-| Read access, clock to DOUT, 20 fF | at most 6 ns | 1.098 ns (1.2 V, 27 C) | 1.798 ns (ss, 1.08 V, 0 C) | extracted array | met |
-| Read access, stretch | at most 4 ns | 1.098 ns (1.2 V, 27 C) | 1.798 ns (ss, 1.08 V, 0 C) | extracted array | met (stretch) |
+| Read access, clock to DOUT, 20 fF | at most 6 ns | 1.099 ns (1.2 V, 27 C) | 1.803 ns (ss, 1.08 V, 0 C) | extracted array | met |
+| Read access, stretch | at most 4 ns | 1.099 ns (1.2 V, 27 C) | 1.803 ns (ss, 1.08 V, 0 C) | extracted array | met (stretch) |
 | Read SNM at 1.08 V, worst of 100 samples | at least 120 mV | 441.6 mV (nominal) | 351.9 mV (ff) | extracted cell | met |
 | Hold SNM at 1.08 V, nominal devices (project row) | at least 120 mV | 441.6 mV | 395.0 mV (ff) | extracted cell | met |
 | Hold SNM at 0.7 V in retention, worst of 100 samples | at least 50 mV | 305.3 mV (nominal) | 243.1 mV (fs) | extracted cell | met |
 | Write margin at 1.08 V, worse of both writes, worst of 100 samples | at least 150 mV | 719.3 mV (nominal) | 676.1 mV (ss, 70 C) | extracted cell | met |
 | Write margin at sf, worse of both writes, worst of 100 samples (project row) | at least 150 mV | | 678.2 mV (sf, 70 C) | extracted cell | met |
 | Write-ability at 1.08 V, worse of both writes, worst of 100 samples (project row) | at most 930 mV | 714.0 mV (nominal) | 854.3 mV (ss, 0 C) | extracted cell | met |
-| Standby leakage per bit at 0.7 V | at most 1 nA | 0.077 nA (70 C) | 0.443 nA (ff, 70 C) | extracted array | met |
-| Leakage run, checkerboard words read back wrong after retention (project row) | 0 | 0 (70 C) | 0 (ff, 70 C) | extracted array | met |
-| Average power, reads and writes alternating, 50 MHz | at most 60 uW | 58.4 uW | 58.4 uW (tt only) | extracted array | met |
-| Power run, words read back wrong (project row) | 0 | 0 | 0 (tt only) | extracted array | met |
-| Retention with the clock running, errors (project row) | 0 | 0 | 0 (all five corners) | extracted array | met |
+| Standby leakage per bit at 0.7 V, 200 us into the checkerboard run's stay in retention | at most 1 nA | 0.0071 nA (27 C) | 0.408 nA (ff, 70 C) | extracted array | met |
+| Average power, reads and writes alternating in the checkerboard run, 50 MHz | at most 60 uW | 58.73 uW | 58.73 uW (tt only) | extracted array | met |
+| Retention stay in the checkerboard run, words lost or DOUT changed (project row) | 0 | 0 | 0 (all five corners) | extracted array | met |
 | Decoder select errors, 16 addresses read and written (project row) | 0 | 0 | 0 (all five corners) | schematic decoder | met |
-| Array read, RWL to the sense switching point (project row) | at most 0.6 ns | 0.262 ns | 0.421 ns (ss) | extracted array | met |
+| Decoder select errors at tt alone, the decoder fault's row (project row) | 0 | 0 | 0 (tt only) | schematic decoder | met |
+| Array read, RWL to the sense switching point (project row) | at most 0.6 ns | 0.261 ns | 0.420 ns (ss) | extracted array | met |
 | LU.b, largest distance from N+ to a substrate tie (project row) | at most 20 um | 3.256 um | | drawn array | met |
 | Wide-line spacing violations, Metal1 to TopMetal2 (project row) | 0 | 0 | | drawn array | met |
-| Model read access against the transistors | within 15% | 5.8% | 11.3% (fs) | model against extracted array | met |
+| Model read access against the transistors | within 15% | 6.7% | 11.7% (fs) | model against extracted array | met |
 | Read current of one cell over the sense swing (project row) | at least 20 uA | 66.3 uA | 36.8 uA (ss) | extracted cell | met |
 | Retention bit-failure probability at 0.7 V, stretch | below 1e-6 a bit | 1.3e-689 | 8.2e-260 (fs) | model | met (stretch) |
 | March C- bench, cases where pass or fail_addr is wrong | 0 | 0 of 162 | | RTL against the macro's behavioural model | met |
@@ -64,17 +63,18 @@ extracted cell, and the last column names the run. Rows marked pending are liste
 | Controller hold slack, slow and fast, 5% derate | at least 0 ns | | +0.128 ns (fast) | routed controller | met |
 | Controller routing and DRC violations | 0 | 0 | | routed controller | met |
 
-The worst figures come from a clean-clone run of `.ci/run` on six cores, which runs `signoff
-run` on `signoff/coorbit.toml` and on `signoff/coorbit_array.toml` (with zero DRC errors and an LVS
-match for the cell and the array). That run's only failure was the model bench at sf, whose macro
-read met a singular-matrix warning that gmin stepping resolved while the operating point was
-found; the bench now passes such a warning. A second clean-clone run of that fix on six cores
-ended SIGNOFF PASS on both configurations, with the model at sf at 4.5%. The typical
-figures come from `signoff sim signoff/coorbit.toml BENCH --corner tt` with `--samples 0` for the
-cell benches, at the row's supply unless the column names another. Read SNM equals hold SNM at the
-same supply, because the read stack never touches the storage node. Each of the four planted
-faults fails its row in those runs. The one open item in `signoff/pending` is the project's aim
-for the CI time (Simulation time in the datasheet).
+The worst figures come from a clean-clone run of `.ci/run` pinned to two cores, which runs
+`signoff run` on `signoff/coorbit.toml` and on `signoff/coorbit_array.toml` (with zero DRC errors
+and an LVS match for the cell and the array); both ended SIGNOFF PASS, as they did in a run of the
+revision before on eight cores. One checkerboard run at each corner
+carries the retention stay, the standby currents and the average power, and every read of it is
+checked. The typical access comes from `signoff sim signoff/coorbit.toml access --corner tt` at
+1.2 V and 27 C, and the typical cell figures from `signoff sim ... --corner tt --samples 0` at the
+row's supply; those cell runs predate this revision's solver setting, under which every worst cell
+figure repeated to the digit. Read SNM equals hold SNM at the same supply, because the read stack
+never touches the storage node. Each of the four planted faults fails its row in that run. The
+one open item in `signoff/pending` is the project's aim for the CI time (Simulation time in the
+datasheet).
 
 ## Using the macro
 
@@ -96,7 +96,8 @@ figure with the run that made it. In short:
 
 Change the inputs at the falling edge of CLK, at 50 MHz. For retention, raise RET while CLK is
 low, lower VDDA no earlier than one cycle later, and release RET at least 100 ns after VDDA is back
-at VDD.
+at VDD and at least 0.3 ns before the next rising edge of CLK. The clock may run or stop in
+retention.
 
 ## Building and testing
 
@@ -126,7 +127,7 @@ and the whole macro at the typical corner, with its netlists and layout built fi
 make requirements macro
 ```
 
-The macro run takes about 17 minutes of one core. Only a run whose last line reads SIGNOFF PASS
+The macro run takes about 16 minutes of one core. Only a run whose last line reads SIGNOFF PASS
 is signed off. A run with an item of `signoff/pending` still failing ends in SIGNOFF OPEN.
 
 | Command | What it does |
@@ -140,6 +141,7 @@ is signed off. A run with an item of `signoff/pending` still failing ends in SIG
 | `make stability` | Runs 100 mismatch samples of each margin at every corner and draws `doc/butterfly.png`. |
 | `make cosim` | Runs the March C- controller in Icarus against the transistor macro in ngspice through d_cosim, for one background at tt (outside CI, more than an hour). |
 | `signoff sim signoff/coorbit.toml ctrl_timing --corner ss` | Measures setup, hold, clock high and low times and the output hold for the datasheet (about 8 minutes a corner). |
+| `signoff sim signoff/coorbit.toml split --corner tt,ff` | Runs the checkerboard run with each periphery block group on a supply of its own, for the power and standby splits of the datasheet (about 35 minutes a corner, outside CI). |
 | `signoff sim signoff/coorbit.toml BENCH --corner tt` | Runs one bench at one corner while designing. |
 
 The benches of `signoff/coorbit.toml` are bounded by counts, not by wall time. The controller's
