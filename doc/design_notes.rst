@@ -535,3 +535,15 @@ truncation tolerance of 1 (``option trtol=1`` in the deck, against ngspice's 7) 
 at tt in 268 time points, within 0.3% of the forced steps, and 0.4196 and 0.1833 ns at ss and ff
 (0.4203 and 0.1833 ns with forced steps), and the deck keeps it. Against the earlier figures under
 ngspice's default tolerances (0.262, 0.421 and 0.183 ns) the row moved by -0.4%, -0.3% and +0.2%.
+
+Run time after the shared run
+-----------------------------
+
+The shared run brought the sign-off from about 330 to about 245 core-minutes, but the pinned
+two-core run took 117 minutes 56 s against the 110 it must stay within. The checkerboard runs
+cost about 27 s a cycle, not the 22 to 24 s that the plan took from the access bench. A looser
+relative tolerance is the next measured lever. On the ``access`` bench at ss, 1.08 V, 0 C (one run
+each, outside CI), Gear at 2e-4, 3e-4 and 4e-4 took 8,055, 7,380 and 6,883 Newton iterations,
+of which about 350 are the operating point, and gave 1.8035, 1.8065 and 1.8103 ns with every read
+right. That is 15% fewer iterations for +0.4% at 4e-4. It was not adopted, because the
+checkerboard and function runs at every corner were not repeated under it.
