@@ -545,5 +545,7 @@ cost about 27 s a cycle, not the 22 to 24 s that the plan took from the access b
 relative tolerance is the next measured lever. On the ``access`` bench at ss, 1.08 V, 0 C (one run
 each, outside CI), Gear at 2e-4, 3e-4 and 4e-4 took 8,055, 7,380 and 6,883 Newton iterations,
 of which about 350 are the operating point, and gave 1.8035, 1.8065 and 1.8103 ns with every read
-right. That is 15% fewer iterations for +0.4% at 4e-4. It was not adopted, because the
-checkerboard and function runs at every corner were not repeated under it.
+right. That is 15% fewer iterations for +0.4% at 4e-4. The ``function`` run at tt took 29,681,
+27,803 and 27,471 iterations under the same three settings, with 0 errors in each, only 7% fewer
+at 4e-4. The setting was not adopted, because the checkerboard runs at every corner were not
+repeated under it, and the function run shows that it alone does not win the 10% still missing.
