@@ -6,6 +6,9 @@ first circuit was reviewed once it was built, and the signed-off macro and its r
 periphery wire were reviewed with runs of their own.
 Each finding below is a case that fails on the plan as first written. The table gives its fix and
 the bench or row that now covers it. Rows that name a bench refer to ``signoff/coorbit.toml``.
+The ``power``, ``leakage`` and ``retention`` benches and ``leakage_split`` named in earlier rows
+are now phases of the checkerboard run and the ``split`` bench (Review of the run with periphery
+wire), which cover those rows at every corner.
 
 .. list-table::
    :header-rows: 1
