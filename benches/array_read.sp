@@ -112,8 +112,14 @@ XTRIP trip_in vdd trip_out vdd 0 coorbit_sense
 let trip_level = 0
 let trip_mv = 0
 
-* find the RBL level at which the skewed inverter output crosses half the supply
-dc VTRIP 0 $&supply 1m
+* find the RBL level at which the skewed inverter output crosses half the supply. Every point of
+* a sweep solves the whole array too, so a 20 mV sweep brackets the crossing and a 1 mV sweep
+* over the 80 mV around it finds it.
+dc VTRIP 0 $&supply 20m
+meas dc coarse when v(xtrip.s)=$&half fall=1
+let fine_from = coarse - 0.04
+let fine_to = coarse + 0.04
+dc VTRIP $&fine_from $&fine_to 1m
 meas dc trip when v(xtrip.s)=$&half fall=1
 let trip_level = trip
 let trip_mv = trip * 1000

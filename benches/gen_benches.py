@@ -31,8 +31,14 @@ LEAKAGE_GAP_NS = 10000.0
 LEAKAGE_WINDOW_NS = 5000.0
 LEAKAGE_AGREEMENT = 0.05
 
-# largest time step, so that a stopped clock costs few points
-DWELL_STEP = "1u"
+# largest time step in every run: the truncation error alone sets the step through the cycles,
+# a quiet phase is crossed in few points and a stopped clock costs few points
+MAX_STEP = "1u"
+
+# each cell's pull to its starting level at the operating point, gone after PRESET_RELEASE
+PRESET_PREFIX = "BPRESET"
+PRESET_SIEMENS = "1m"
+PRESET_RELEASE = "100p"
 
 # keeps sampled values out of the printed figures
 QUIET = "> /dev/null"
@@ -44,6 +50,13 @@ def ns(time):
     """A time in ns to 1 ps, which %g would round to six digits past 100 us."""
     text = f"{time:.3f}".rstrip("0").rstrip(".")
     return "0" if text in ("", "-0") else text
+
+
+def preset_pull(name, node, level):
+    """A current source that pulls a node to a level at the operating point and is gone after
+    PRESET_RELEASE."""
+    return (f"{PRESET_PREFIX}{name} {node} 0 "
+            f"I = {PRESET_SIEMENS} * (v({node}) - {level}) * max(0, 1 - time / {PRESET_RELEASE})")
 
 
 def checkerboard_word(address, inverse=False):
@@ -147,12 +160,14 @@ class Bench:
         self.title = title
         self.cycles = cycles
         self.excursions = []
+        # words held from the start by the cells' pulls, as if written before the run
+        self.preset = {}
         self.extra_control = []
         self.extra_netlist = []
         self.clock = True
         self.split_supplies = False
         self.held_high_ns = None
-        self.max_step = None
+        self.max_step = MAX_STEP
         self.extra_saves = []
         self.vdd_current = "i(VVDD)"
         self.stop_ns = self.edge_ns(len(cycles)) + 2.0
@@ -165,7 +180,6 @@ class Bench:
     def add_excursion(self, excursion):
         excursion.place(self)
         self.excursions.append(excursion)
-        self.max_step = DWELL_STEP
         self.stop_ns = self.edge_ns(len(self.cycles)) + 2.0
         return excursion
 
@@ -236,7 +250,7 @@ class Bench:
 
     def expected_reads(self):
         """Read cycles with the data they must return and the time DOUT must still hold it."""
-        memory = {}
+        memory = dict(self.preset)
         reads = []
         for index, cycle in enumerate(self.cycles):
             if cycle.kind == "W" and not cycle.ret:
@@ -253,35 +267,36 @@ class Bench:
         return checks
 
     def initial_state(self):
-        """Each word starts as the inverse of its first write, so that the first write flips every cell."""
-        state = {}
+        """Each preset word starts at its data, and every other word as the inverse of its first
+        write, so that the first write flips every cell."""
+        state = dict(self.preset)
         for cycle in self.cycles:
             if cycle.kind == "W" and not cycle.ret and cycle.address not in state:
                 state[cycle.address] = cycle.data ^ 0xFFFF
         return {address: state.get(address, 0) for address in range(WORDS)}
 
     def cell_states(self):
-        """An .ic on the labelled Q of every cell of the extracted array.
+        """A pull on the labelled Q of every cell of the extracted array to its starting level.
 
         A cell left to the operating point sits with Q = QB near half the supply, which the
-        array's symmetry keeps there, so every cell is set instead. QB follows Q at the operating
-        point, and each .ic node costs time in every iteration of it, so only Q is given. The
-        names are the extracted array's. ngspice stops with a syntax error at an .ic whose node
-        is missing and whose value is an expression, so these decks run on the extracted array
-        only, never with --schematic.
+        array's symmetry keeps there, so every cell is set instead: a 1 mS pull to its level at the
+        operating point that falls to nothing over the first 100 ps, long before the first edge.
+        QB follows Q. An .ic on each Q set the cells as well, but ngspice scans every node of the
+        circuit for each .ic node in each iteration of the operating point, which cost about 30 s a
+        run (Design notes, Metastable cells at the operating point). The names are the extracted
+        array's; on a netlist without them a pull lands on a node of its own and sets nothing, so
+        a preset word then reads back wrong.
         """
         array = "xarray." if self.split_supplies else "xdut.xarray."
         lines = ["", "* every cell set, none left metastable at the operating point"]
         for address, data in self.initial_state().items():
             for bit in range(BITS):
                 level = "{vdd}" if (data >> bit) & 1 else "0"
-                lines.append(f".ic v({array}xc{address}_{bit}_q)={level}")
+                lines.append(preset_pull(f"{address}_{bit}", f"{array}xc{address}_{bit}_q", level))
         return lines
 
     def tran(self):
-        if self.max_step:
-            return f".tran 1n {ns(self.stop_ns)}n 0 {self.max_step}"
-        return f".tran 1n {ns(self.stop_ns)}n"
+        return f".tran 1n {ns(self.stop_ns)}n 0 {self.max_step}"
 
     def deck(self):
         lines = [f"* Coorbit {self.title} bench", HEADER, "",
@@ -289,6 +304,9 @@ class Bench:
                  ".include $ROOT/cells/coorbit_decoder.sp",
                  ".include $ROOT/cells/coorbit_array.sp",
                  ".include $ROOT/cells/coorbit_macro.sp",
+                 "* plain Newton never finds the macro's operating point, which gmin stepping then",
+                 "* does in every run, so the first attempt is skipped",
+                 ".option noopiter",
                  ".csparam vhalf={vdd/2}",
                  ".csparam vhigh={0.9*vdd}",
                  ".csparam vlow={0.1*vdd}",
@@ -562,11 +580,14 @@ def access_timing(bench, setup, reads, values):
 
 
 def access_bench():
-    # every output rises together, then each falls, then 0xAAAA after 0x5555, the slowest read
+    # every output rises together, then each falls, then 0xAAAA after 0x5555, the slowest read.
+    # 0x0000 and 0xFFFF are written, so that a write with every bit switching the same way is read
+    # back at ss; 0x5555 and 0xAAAA are preset, since the checkerboard run writes them everywhere
     values = {0: 0x0000, 15: 0xFFFF, 5: 0x5555, 10: 0xAAAA}
-    setup = [write(address, data) for address, data in values.items()]
+    setup = [write(0, values[0]), write(15, values[15])]
     reads = [read(0), read(15), read(5), read(10)]
     bench = Bench("access", "read access", setup + reads)
+    bench.preset = {5: values[5], 10: values[10]}
 
     # only bits that change are timed: a bit that stays 1 and pulses low settles with the rising ones
     bench.extra_control = access_timing(bench, setup, reads, values)
@@ -574,11 +595,12 @@ def access_bench():
 
 
 def model_read_bench():
-    # two words written and read back, so every bit rises once and falls once
-    setup = [write(0, 0x0000), write(1, 0xFFFF)]
+    # two preset words read back, so every bit rises once and falls once
+    values = {0: 0x0000, 1: 0xFFFF}
     reads = [read(0), read(1), read(0)]
-    bench = Bench("model_read", "model read", setup + reads)
-    bench.extra_control = access_timing(bench, setup, reads, {0: 0x0000, 1: 0xFFFF})
+    bench = Bench("model_read", "model read", reads)
+    bench.preset = dict(values)
+    bench.extra_control = access_timing(bench, [], reads, values)
     return bench
 
 
@@ -586,7 +608,6 @@ def clock_high_bench():
     cycles = [write(0, 0x5555), write(1, 0xAAAA), read(1), read(0)]
     bench = Bench("clock_high", "clock held high", cycles)
     bench.held_high_ns = 5000.0
-    bench.max_step = DWELL_STEP
     edge = bench.edge_ns(len(cycles) - 1)
     bench.stop_ns = edge + bench.held_high_ns
 

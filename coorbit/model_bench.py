@@ -22,6 +22,7 @@ RETENTION_TARGET = 1e-6
 VALUE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NGSPICE_FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|singular matrix"
                               r"|no such vector", re.IGNORECASE)
+ARRAY_CELL = "coorbit_array"
 SINGULAR_WARNING = re.compile(r"^\s*warning: singular matrix", re.IGNORECASE)
 STEPPING_DONE = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 
@@ -137,6 +138,16 @@ def ngspice_failure(log):
     return unresolved
 
 
+def without_subcircuit(text, name):
+    """A netlist without one subcircuit's definition, for decks that do not place it."""
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?",
+                         re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    result, count = pattern.subn("", text)
+    if count != 1:
+        raise BenchError(f"the netlist defines {name} {count} times, not once")
+    return result
+
+
 class Runner:
     def __init__(self, env):
         self.env = env
@@ -144,13 +155,27 @@ class Runner:
         with open(env["SIGNOFF_HEADER"]) as handle:
             self.header = handle.read()
         self.netlist = env["SIGNOFF_NETLIST"]
+        self.cell_netlist = self.netlist
         self.count = 0
         self.seconds = 0.0
 
-    def start(self, name, body, vdd, seed=None, mismatch=False):
+    def leave_out_array(self):
+        """Give the decks that do not place the drawn array a netlist without it.
+
+        The extracted array is most of the netlist's 16,000 lines, and ngspice spends about
+        0.1 s parsing it in each of the bench's 158 small runs.
+        """
+        with open(self.netlist) as handle:
+            text = without_subcircuit(handle.read(), ARRAY_CELL)
+        self.cell_netlist = os.path.join(self.folder, "cells_without_array.spice")
+        with open(self.cell_netlist, "w") as handle:
+            handle.write(text)
+
+    def start(self, name, body, vdd, seed=None, mismatch=False, array=False):
         """Start one deck in ngspice and return its job."""
+        netlist = self.netlist if array else self.cell_netlist
         deck = "\n".join([f"Coorbit model {name}", header(self.header, vdd, seed, mismatch),
-                          f".include {self.netlist}", body, ".end", ""])
+                          f".include {netlist}", body, ".end", ""])
         path = os.path.join(self.folder, f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(deck)
@@ -192,9 +217,9 @@ class Runner:
             job["process"].wait()
         job["log"].close()
 
-    def run(self, name, body, vdd, seed=None, mismatch=False):
+    def run(self, name, body, vdd, seed=None, mismatch=False, array=False):
         """Run one deck and return its log."""
-        return self.finish(self.start(name, body, vdd, seed, mismatch))
+        return self.finish(self.start(name, body, vdd, seed, mismatch, array))
 
     def data(self, name):
         return os.path.join(self.folder, name)
@@ -326,7 +351,7 @@ def bitline_deck(dv_mv):
 
 
 def bitline_capacitance_ff(runner, vdd, dv_mv):
-    log = runner.run("bitline", bitline_deck(dv_mv), vdd)
+    log = runner.run("bitline", bitline_deck(dv_mv), vdd, array=True)
     values = parse_figures(log, ["charge_fc", "settled"])
     if abs(values["settled"] - (vdd - dv_mv / 1000.0)) > 0.005:
         raise BenchError(f"bitline: RBL0 settled at {values['settled']:.4f} V, not at the step's end")
@@ -377,7 +402,8 @@ def main():
 
         # The macro read takes about as long as all the other runs together, so it runs beside
         # them as a second ngspice process.
-        macro_job = runner.start("macro_read", macro_deck(), vdd)
+        macro_job = runner.start("macro_read", macro_deck(), vdd, array=True)
+        runner.leave_out_array()
 
         # read path at every supply of the grid
         curves = {"supply": [], "dv_mv": [], "i_read_ua": []}

@@ -569,7 +569,8 @@ simulations of the same run is not built yet.
      - 11.3%
 
 The transistor access comes from a short read of the whole macro (``benches/model_read.sp``: two
-words written, then read, read and read again, so every bit rises once and falls once), clock edge
+words, 0x0000 and 0xFFFF, set at the operating point, then read, read and read again, so every bit
+rises once and falls once), clock edge
 to the last DOUT crossing of half the supply, extracted array with the schematic periphery and its
 estimated wire. The figures at tt, ss, ff and fs come from the model bench in the clean-clone CI
 run, and those at sf from ``signoff sim signoff/coorbit.toml model --corner sf`` after that run's

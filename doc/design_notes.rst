@@ -407,6 +407,10 @@ VSS as well moved it to the same read device and made the periphery's standby cu
 more slowly, so those nodes are left to the operating point, where they sit at the balance of
 their leakage currents. The model bench keeps passing a warning that gmin stepping resolves.
 
+The ``.ic`` lines were later replaced by a pull on each Q, a behavioural current of 1 mS times
+the distance from its level that falls to nothing over the first 100 ps (Operating point without
+``.ic``, below). With the pulls, the macro read at sf printed no singular-matrix warning.
+
 Stalled split benches
 ---------------------
 
@@ -549,3 +553,119 @@ right. That is 15% fewer iterations for +0.4% at 4e-4. The ``function`` run at t
 27,803 and 27,471 iterations under the same three settings, with 0 errors in each, only 7% fewer
 at 4e-4. The setting was not adopted, because the checkerboard runs at every corner were not
 repeated under it, and the function run shows that it alone does not win the 10% still missing.
+
+Operating point without ``.ic``
+-------------------------------
+
+The ``.ic`` on every cell's Q still cost about 40 s of operating point in each whole-macro run.
+ngspice applies an ``.ic`` in every iteration of the operating point by clearing the node's row,
+which it does by looking up each node of the circuit in that row, so the cost grows with the
+number of ``.ic`` nodes times the 13,987 equations. Plain Newton also never found the macro's
+operating point: all 13 whole-macro runs of the last clean-clone run fell back to dynamic gmin
+stepping. Trials on the ``access`` bench at ss, 1.08 V, 0 C (its four reads alone, the words set
+at the operating point, ``rusage all``; seconds with up to eight runs on the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells set by
+     - Tolerance
+     - Operating-point iterations
+     - Operating-point seconds
+     - Access
+   * - ``.ic`` on Q
+     - 2e-4
+     - 336
+     - 55.5
+     - 1.80473 ns
+   * - A 1 mS pull on Q, plain Newton skipped
+     - 2e-4
+     - 235
+     - 5.4
+     - 1.80474 ns
+   * - ``.ic`` on Q
+     - 4e-4
+     - 331
+     - 54.8
+     - 1.81454 ns
+   * - ``.ic`` on Q, plain Newton skipped
+     - 4e-4
+     - 230
+     - 35.7
+     - 1.81454 ns
+   * - A 1 mS pull on Q, plain Newton skipped
+     - 4e-4
+     - 230
+     - 5.6
+     - 1.81454 ns
+
+The pull is a behavioural current from Q to ground of 1 mS times Q's distance from its level,
+scaled from 1 at time 0 to 0 at 100 ps, so it acts only at the operating point and is gone long
+before the first edge. It holds each Q within a microvolt of its rail at the operating point
+(1.0800 V and below 1 nV at ss), where QB follows, and leaves the access unchanged. A current
+kick was tried first: 10 uA into or out of each Q set every cell but held the high ones at
+1.284 V, 204 mV above the 1.08 V supply, and 1 uA or 100 nA left every cell at 0.52 V, so it was
+dropped. Every whole-macro deck now carries ``.option noopiter`` as well, which goes straight to
+gmin stepping. A pull on a node that the netlist does not have lands on a node of its own and sets
+nothing, unlike an ``.ic``, which stopped the run. The words that the ``access`` and model read
+benches preset are read back and timed there, so a lost name shows as a wrong word or a missing
+DOUT edge in their rows.
+
+Words set at the operating point
+--------------------------------
+
+With the cells set at the operating point, a word can be preset instead of written. The
+``access`` bench writes 0x0000 to word 0 and 0xFFFF to word 15, so that a write with every bit
+switching the same way is still read back at ss, and presets 0x5555 in word 5 and 0xAAAA in word
+10, which the checkerboard run writes at every corner: six cycles instead of eight. The model
+bench's macro read presets both of its words and keeps its three reads: three cycles instead of
+five. Every whole-macro run now takes the 1 us maximum step of the checkerboard run, which the
+``function``, ``access`` and model read decks had held to 1 ns through their quiet phases.
+
+Two smaller runs beside the macro
+---------------------------------
+
+``array_read`` found the sense stage's switching point with a 1 mV sweep over the whole supply,
+and each of the 1,201 points solved the drawn array as well, which the sweep does not touch. The
+run took 167 s at tt in the last two-core run. A 20 mV sweep now brackets the crossing and a 1 mV
+sweep over the 80 mV around it finds it: 719.48 mV and 0.26093 ns at tt as before, in 42 s
+(``signoff sim``, eight-core machine).
+
+The model bench's 158 small runs each parsed the whole netlist, most of which is the extracted
+array (16,487 lines): a trivial deck with the kit took 0.15 to 0.19 s, and 0.24 to 0.34 s with that
+netlist included. They now include a copy without the array, and only the bitline run and the
+macro read include the whole netlist.
+
+Looser tolerances stop after the stay
+-------------------------------------
+
+Three settings that cut the points of the ``access`` bench were run on the whole checkerboard
+run (extracted array, schematic periphery, ``signoff sim`` or the sign-off's own decks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - ``access`` at ss, 0 C
+     - Checkerboard run
+   * - Gear, relative tolerance 2e-4 (the sign-off setting)
+     - 6,192 Newton iterations, 1.8068 ns (six cycles)
+     - runs to its end at every corner
+   * - Gear, 2e-4, truncation error factor 14
+     - 3,846 against 4,362 (12% fewer), 1.8142 against 1.8047 ns (four reads)
+     - fs stopped at 215.574 us, "timestep too small" on ``clk``
+   * - Gear, relative tolerance 3e-4
+     - 1.8068 ns at 0 C and 1.7876 ns at 70 C (six cycles)
+     - ff stopped at 215.973 us and fs at 216.094 us, "timestep too small" on ``clk``
+   * - Gear, relative tolerance 4e-4
+     - 6,538 against 7,704 transient iterations (earlier eight-cycle deck), 1.8103 ns
+     - fs stopped at 215.574 us, "timestep too small" on ``ret``
+
+Every stop fell 2.7 to 3.7 ns after the rising edge of a write in the alternating phase after the
+stay (writes of the inverse into words 2, 12 and 15), and Gear at 2e-4 with the default truncation
+factor ran through the same cycles at every corner. The runs at the other corners were stopped by
+hand once a corner had failed, so they gave no figures. The cause of the stops was not found;
+the nodes that ngspice names are the clock and RET pins, which see no edge at that time. A looser
+absolute voltage tolerance, 3e-5 or 1e-4 V against 1e-5 V, changed the access bench's
+iterations by less than 1.5% either way. The sign-off keeps Gear at 2e-4 with the default
+truncation factor.

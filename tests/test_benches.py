@@ -58,8 +58,9 @@ def run(bench, tmp_path, rise_ns=2.0, fall_ns=2.0, flips=(), supply_ohms="12k", 
     stand_in = stand_in.replace("{supply_ohms}", supply_ohms).replace("{array_ohms}", array_ohms)
     (tmp_path / "stand_in.sp").write_text(stand_in)
 
-    # the stand-in has no cells, and ngspice refuses an .ic with an expression on a missing node
-    deck = "\n".join(line for line in bench.deck().splitlines() if not line.startswith(".ic "))
+    # the stand-in has no cells to pull
+    deck = "\n".join(line for line in bench.deck().splitlines()
+                     if not line.startswith(benches.PRESET_PREFIX))
     for block in ("ctrl", "decoder", "array"):
         deck = deck.replace(f".include $ROOT/cells/coorbit_{block}.sp\n", "")
     deck = deck.replace(".include $ROOT/cells/coorbit_macro.sp",
@@ -72,6 +73,69 @@ def run(bench, tmp_path, rise_ns=2.0, fall_ns=2.0, flips=(), supply_ohms="12k", 
     for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.MULTILINE):
         figures[name] = float(value)
     return result.returncode, figures, output
+
+
+def preset_levels(deck):
+    """The level that each cell's pull sets, by node."""
+    levels = {}
+    for line in deck.splitlines():
+        if line.startswith(benches.PRESET_PREFIX):
+            node = line.split()[1]
+            found = re.search(r"\(v\(" + re.escape(node) + r"\) - (\S+)\)", line)
+            assert found, line
+            levels[node] = found.group(1)
+    return levels
+
+
+PRESET_LATCH = """* symmetric latch of two behavioural inverters, metastable at 0.6 V unless pulled
+.param vdd=1.2
+bq q 0 I = 1m * (v(q) - 0.6 + 0.6 * tanh(8 * (v(qb) - 0.6)))
+bqb qb 0 I = 1m * (v(qb) - 0.6 + 0.6 * tanh(8 * (v(q) - 0.6)))
+cq q 0 10f
+cqb qb 0 10f
+{pull}
+.tran 1p 2n
+.control
+run
+let q_start = v(q)[0]
+let qb_start = v(qb)[0]
+meas tran q_end find v(q) at=2n
+meas tran pull_end find i(vsense) at=1n
+print q_start qb_start
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("level, q_expected", [("{vdd}", 1.2), ("0", 0.0)])
+def test_a_preset_pull_sets_a_metastable_latch_and_lets_go(tmp_path, level, q_expected):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    # the pull reaches the node through a zero-volt source, which reads its current
+    pull = benches.preset_pull("q", "pulled", level) + "\nvsense q pulled 0"
+    (tmp_path / "latch.sp").write_text(PRESET_LATCH.format(pull=pull))
+    result = subprocess.run(["ngspice", "-b", "latch.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE))
+    assert float(figures["q_start"]) == pytest.approx(q_expected, abs=0.05)
+    assert float(figures["qb_start"]) == pytest.approx(1.2 - q_expected, abs=0.05)
+    # the latch keeps the level after the pull is gone, and the pull carries no current then
+    assert float(figures["q_end"]) == pytest.approx(q_expected, abs=0.05)
+    assert abs(float(figures["pull_end"])) < 1e-12
+
+
+def test_without_a_pull_the_latch_sits_metastable(tmp_path):
+    # the same latch with no pull stays at half the supply, so the test above shows the pull's work
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    (tmp_path / "latch.sp").write_text(PRESET_LATCH.format(pull="vsense q pulled 0\nrpulled pulled 0 1e15"))
+    result = subprocess.run(["ngspice", "-b", "latch.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    output = result.stdout + result.stderr
+    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE))
+    assert float(figures["q_start"]) == pytest.approx(0.6, abs=0.05)
 
 
 def test_function_counts_no_error_on_right_data(tmp_path):
@@ -367,11 +431,42 @@ def test_every_cell_starts_as_the_inverse_of_its_first_write():
     state = bench.initial_state()
     assert state == {address: benches.checkerboard_word(address) ^ 0xFFFF
                      for address in range(benches.WORDS)}
-    lines = [line for line in bench.deck().splitlines() if line.startswith(".ic ")]
-    assert len(lines) == 256
+    levels = preset_levels(bench.deck())
+    assert len(levels) == 256
     # word 0 gets 0x5555, so its bit 0 starts at 0 and its bit 1 at 1
-    assert ".ic v(xdut.xarray.xc0_0_q)=0" in lines
-    assert ".ic v(xdut.xarray.xc0_1_q)={vdd}" in lines
+    assert levels["xdut.xarray.xc0_0_q"] == "0"
+    assert levels["xdut.xarray.xc0_1_q"] == "{vdd}"
+
+
+def test_preset_words_are_read_as_set():
+    # the access bench writes words 0 and 15 and reads them and two preset words
+    bench = benches.access_bench()
+    assert [(cycle.kind, cycle.address) for cycle in bench.cycles] == \
+        [("W", 0), ("W", 15), ("R", 0), ("R", 15), ("R", 5), ("R", 10)]
+    assert [(address, data) for _, address, data, _ in bench.expected_reads()] == \
+        [(0, 0x0000), (15, 0xFFFF), (5, 0x5555), (10, 0xAAAA)]
+    levels = preset_levels(bench.deck())
+    assert len(levels) == 256
+    # the written words start as the inverse of their writes, the preset ones at their data
+    assert levels["xdut.xarray.xc15_3_q"] == "0"
+    assert levels["xdut.xarray.xc0_3_q"] == "{vdd}"
+    assert levels["xdut.xarray.xc5_0_q"] == "{vdd}"
+    assert levels["xdut.xarray.xc10_0_q"] == "0"
+
+
+def test_a_write_after_a_preset_reads_back_its_own_data():
+    bench = benches.Bench("preset", "preset", [benches.read(2), benches.write(2, 0x1234), benches.read(2)])
+    bench.preset = {2: 0xF0F0}
+    assert bench.initial_state()[2] == 0xF0F0
+    assert [data for _, _, data, _ in bench.expected_reads()] == [0xF0F0, 0x1234]
+
+
+def test_model_read_times_every_bit_both_ways():
+    bench = benches.model_read_bench()
+    assert [(cycle.kind, cycle.address) for cycle in bench.cycles] == [("R", 0), ("R", 1), ("R", 0)]
+    text = "\n".join(bench.extra_control)
+    assert len(re.findall(r"vhalf rise=last", text)) == benches.BITS
+    assert len(re.findall(r"vhalf fall=last", text)) == benches.BITS
 
 
 def test_split_puts_each_block_group_on_a_grounded_source():
@@ -386,7 +481,7 @@ def test_split_puts_each_block_group_on_a_grounded_source():
 
     # no zero-volt source floats between two nodes
     assert not re.search(r"^V\S+ (?!0 )\S+ (?!0 )\S+ 0$", deck, re.MULTILINE)
-    assert ".ic v(xarray.xc0_0_q)=" in deck
+    assert "xarray.xc0_0_q" in preset_levels(deck)
 
 
 # a grounded resistor in each stand-in block draws a known current from its group's supply
@@ -424,7 +519,7 @@ def test_split_of_known_loads(tmp_path):
     print("split bench: stand-in blocks with known supply currents")
     deck = benches.split_bench().deck()
     deck = "\n".join(line for line in deck.splitlines()
-                     if not line.startswith(".ic ") and not line.startswith(".include "))
+                     if not line.startswith(benches.PRESET_PREFIX) and not line.startswith(".include "))
     deck = deck.replace(".csparam vhalf", f".param vdd={VDD} vret=0.7\n{split_stand_in(deck)}\n.csparam vhalf", 1)
     (tmp_path / "split.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "split.sp"], cwd=tmp_path, capture_output=True, text=True,

@@ -320,3 +320,46 @@ def test_a_singular_matrix_fails_a_run_without_stepping(tmp_path, monkeypatch):
     with pytest.raises(model_bench.BenchError, match="singular matrix"):
         runner_in(tmp_path).run("probe", "* empty", 1.2)
 
+
+
+NETLIST = """* cells
+.subckt coorbit_cell A B
+m1 A B 0 0 n
+.ends coorbit_cell
+
+.subckt coorbit_array A0 A1
+x0 A0 A1 coorbit_cell
+.ends coorbit_array
+
+.subckt coorbit_sense A B
+m2 A B 0 0 n
+.ends coorbit_sense
+"""
+
+
+def test_without_subcircuit_drops_only_that_definition():
+    text = model_bench.without_subcircuit(NETLIST, "coorbit_array")
+    assert ".subckt coorbit_array" not in text and "x0 A0 A1" not in text
+    assert ".subckt coorbit_cell A B" in text and ".ends coorbit_cell" in text
+    assert ".subckt coorbit_sense A B" in text and ".ends coorbit_sense" in text
+
+
+@pytest.mark.parametrize("netlist", ["* no cells\n", NETLIST + NETLIST])
+def test_without_subcircuit_refuses_a_missing_or_repeated_definition(netlist):
+    with pytest.raises(model_bench.BenchError, match="coorbit_array"):
+        model_bench.without_subcircuit(netlist, "coorbit_array")
+
+
+def test_only_the_decks_that_place_the_array_include_it(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "true\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    runner = runner_in(tmp_path)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    runner.leave_out_array()
+    runner.run("small", "* empty", 1.2)
+    runner.run("large", "* empty", 1.2, array=True)
+    small = (tmp_path / "small.sp").read_text()
+    large = (tmp_path / "large.sp").read_text()
+    assert f".include {tmp_path / 'cells_without_array.spice'}" in small
+    assert f".include {tmp_path / 'cells.spice'}" in large
+    assert ".subckt coorbit_array" not in (tmp_path / "cells_without_array.spice").read_text()
