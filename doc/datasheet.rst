@@ -102,10 +102,10 @@ change that long before the edge.
      - ff, 1.32 V, 70 C
      - Bench
    * - Read access (at most 6 ns)
-     - 1.099 ns
-     - 1.803 ns
-     - 1.780 ns
-     - 0.760 ns
+     - 1.101 ns
+     - 1.806 ns
+     - 1.772 ns
+     - 0.761 ns
      - ``access``, extracted array
    * - Output hold, edge to the first DOUT change
      - 
@@ -156,8 +156,9 @@ change that long before the edge.
      - 200 MHz
      - ``ctrl_timing``
 
-The access comes from the ``access`` bench, which writes 0x0000, 0xFFFF, 0x5555 and 0xAAAA and
-times three reads: 0xFFFF after 0x0000, so every output rises, 0x5555 after 0xFFFF, and 0xAAAA
+The access comes from the ``access`` bench, which writes 0x0000 to word 0 and 0xFFFF to word 15,
+starts words 5 and 10 at 0x5555 and 0xAAAA, set at the operating point (Design notes, Words set at
+the operating point), and times three reads: 0xFFFF after 0x0000, so every output rises, 0x5555 after 0xFFFF, and 0xAAAA
 after 0x5555. The last was the slowest read of the earlier 11-cycle sequence (1.8036 ns against
 1.7986 ns for 0xFFFF after 0x0000 at ss, 1.08 V, 0 C, Gear at 2e-4), because each falling bitline
 then has held neighbours on both sides. At ss the figures come from the two-core clean-clone CI run
@@ -165,7 +166,8 @@ of the final revision, and at tt and ff from ``signoff sim signoff/coorbit.toml 
 temp=27`` (and ``--corner ff --at vdd=1.32 --at temp=70``). Against the 11-cycle sequence under
 the earlier solver setting (1.798 and 1.762 ns at ss), the access moved by +0.3% at 0 C and +1.0%
 at 70 C, of which about +0.5% is the solver setting (Design notes, Solver setting for the whole
-run).
+run). Against the eight cycles of the revision before this one, which wrote all four words (1.803
+and 1.780 ns), the six cycles give 1.806 and 1.772 ns (+0.2% and -0.4%).
 
 The ``ctrl_timing`` bench (``signoff sim signoff/coorbit.toml ctrl_timing --corner ss``, ``ff``,
 and ``ss --at temp=70``) simulates the control block and the decoder with one column of 16
@@ -512,8 +514,8 @@ column's precharge device and sense stage, gives off when it is stepped down by 
 1 kOhm, divided by ΔV. The neighbouring bitlines are held at VDD, so their coupling counts in
 full. The only fitted constant is t_p at tt, 0.864 ns, which was the model bench's transistor read
 at tt (1.033 ns) less the bitline term there (0.169 ns) before the periphery carried estimated
-wire. With the wire the transistors read 1.097 ns at tt, so the constant is an earlier run's
-figure and the model now misses tt by 5.8%. A model whose periphery terms come from block
+wire. With the wire the transistors read 1.098 ns at tt, so the constant is an earlier run's
+figure and the model now misses tt by 5.9%. A model whose periphery terms come from block
 simulations of the same run is not built yet.
 
 .. list-table::
@@ -533,49 +535,51 @@ simulations of the same run is not built yet.
      - 480.5 mV
      - 0.864 ns
      - 1.033 ns
-     - 1.097 ns
-     - 5.8%
+     - 1.098 ns
+     - 5.9%
    * - ss, 1.08 V, 0 C
      - 36.8 uA
      - 23.0 fF
      - 467.3 mV
      - 1.400 ns
      - 1.692 ns
-     - 1.810 ns
-     - 6.5%
+     - 1.818 ns
+     - 6.9%
    * - ff, 1.32 V, 70 C
      - 97.6 uA
      - 23.0 fF
      - 477.0 mV
      - 0.646 ns
      - 0.758 ns
-     - 0.767 ns
-     - 1.2%
+     - 0.753 ns
+     - 0.6%
    * - sf, 1.08 V, 0 C
      - 41.3 uA
      - 23.2 fF
      - 412.8 mV
      - 1.248 ns
      - 1.480 ns
-     - 1.416 ns
-     - 4.5%
+     - 1.415 ns
+     - 4.6%
    * - fs, 1.08 V, 70 C
      - 49.9 uA
      - 23.4 fF
      - 465.6 mV
      - 1.033 ns
      - 1.251 ns
-     - 1.411 ns
-     - 11.3%
+     - 1.393 ns
+     - 10.2%
 
 The transistor access comes from a short read of the whole macro (``benches/model_read.sp``: two
 words, 0x0000 and 0xFFFF, set at the operating point, then read, read and read again, so every bit
-rises once and falls once), clock edge
-to the last DOUT crossing of half the supply, extracted array with the schematic periphery and its
-estimated wire. The figures at tt, ss, ff and fs come from the model bench in the clean-clone CI
-run, and those at sf from ``signoff sim signoff/coorbit.toml model --corner sf`` after that run's
-model bench at sf had failed on an operating-point warning (Design notes, Operating-point warning in the model bench). The largest error is at fs, where scaling the typical periphery delay by I_read no longer
-covers the periphery's wire.
+rises once and falls once), clock edge to the last DOUT crossing of half the supply, extracted
+array with the schematic periphery and its estimated wire. The figures at all five corners come
+from the model bench in the eight-core clean-clone CI run of this revision, where no macro read
+printed an operating-point warning. With its words preset instead of written and the 1 us maximum
+step, the macro read moved by -0.9%, +0.1%, -1.8%, -0.3% and -1.7% at tt, ss, ff, sf and fs against
+the last two-core run (1.108, 1.816, 0.767, 1.419 and 1.417 ns). The
+largest error is at fs, where scaling the typical periphery delay by I_read no longer covers the
+periphery's wire.
 
 .. figure:: model_access.png
 
@@ -1208,16 +1212,28 @@ tool starts the runs in the order of the rows, the locked rows first.
 About 90% of a whole-macro run is spent evaluating the 3,918 PSP transistors, at about four
 Newton iterations a time point, and the kit's compiled models have no bypass, so every device is
 evaluated in every iteration. A cycle costs about the same whatever its length, because most time
-points fall after the clock edges. The stopped clock of the retention stay costs little, since
-the transient's maximum step is 1 us. On the checkerboard run at ss, 1.08 V, 0 C, Gear at 2e-4
-took 63,450 Newton iterations against 78,322 at 1e-4, 19.0% fewer (Design notes, Solver setting
-for the whole run).
+points fall after the clock edges. Every whole-macro run takes a 1 us maximum step, so quiet
+phases and the stopped clock of the retention stay cost few points. On the checkerboard run at
+ss, 1.08 V, 0 C, Gear at 2e-4 took 63,450 Newton iterations against 78,322 at 1e-4, 19.0% fewer
+(Design notes, Solver setting for the whole run). Looser settings, a relative tolerance of 3e-4
+or 4e-4 or a truncation error factor of 14, stopped the checkerboard run at ff or fs after the
+stay, so they are not used (Design notes, Looser tolerances stop after the stay).
+
+Each whole-macro run starts from an operating point with every cell set by a pull on its Q that
+lets go after 100 ps, and goes straight to gmin stepping: about 5 s against about 55 s with an
+``.ic`` on every Q and plain Newton tried first (Design notes, Operating point without ``.ic``).
+The ``access`` bench presets the two words that only its reads need and the model's macro read
+both of its words, and ``array_read`` and the model bench's small runs no longer sweep or parse
+the drawn array where they do not use it (Design notes, Words set at the operating point, and
+Two smaller runs beside the macro).
 
 The table gives each bench's active cycles (clock cycles with the macro switching) and runs, and
-the core-minutes of each bench in the clean-clone runs before and after this revision. Before is
-the six-core run of the revision with periphery wire. After gives the eight-core run and the
-two-core run (``taskset -c 0,1``, nothing else on the machine), from the start and end times of
-each run's log.
+its core-minutes in clean-clone runs of the revision before this one (``2862929``) and of this
+one, on eight cores and pinned to two (``taskset -c 0,1 bash .ci/run``, nothing else on the
+machine), from the start and end times of each run's log. The model bench runs its macro read
+beside its small runs as a second process, so its figure is the time from its start to its end.
+Figures of the runs of the eight-core column of the revision before come from the commit before it
+(``1797626``), which set Q and QB of each cell by ``.ic``.
 
 .. list-table::
    :header-rows: 1
@@ -1225,110 +1241,108 @@ each run's log.
    * - Bench
      - Active cycles a run, before and after
      - Runs, before and after
-     - Core-minutes, before
-     - Core-minutes, after, 8 cores
-     - Core-minutes, after, 2 cores
+     - Core-minutes before, 8 cores
+     - Core-minutes before, 2 cores
+     - Core-minutes after, 8 cores
+     - Core-minutes after, 2 cores
    * - ``checkerboard``, with the retention stay, standby windows and power
-     - 64, then 69
+     - 69, 69
      - 5, 5
-     - 145.8
      - 155.0
      - 148.0
-   * - ``retention``
-     - 19, then none
-     - 5, 0
-     - 36.8
-     - 0
-     - 0
-   * - ``power``
-     - 49, then none
-     - 1, 0
-     - 24.0
-     - 0
-     - 0
-   * - ``leakage``
-     - 32, then none
-     - 1, 0
-     - 15.7
-     - 0
-     - 0
+     - 147.2
+     - 147.0
    * - ``function``
-     - 46, then 32
+     - 32, 32
      - 1, 1
-     - 21.2
      - 15.9
      - 17.8
+     - 13.8
+     - 13.5
    * - ``model``
-     - 5 and 159 DC runs
+     - 5 and 159 DC runs, then 3 and 159
      - 5, 5
-     - 17.4
      - 23.0
      - 24.4
+     - 11.6
+     - 16.2
    * - ``access``
-     - 11, then 8
+     - 8, then 6
      - 2, 2
-     - 10.8
      - 12.1
      - 7.8
+     - 6.3
+     - 7.3
    * - ``decoder_block``, and its fault
      - 32, block alone
-     - 5 and 5, then 5 and 1
-     - 19.1
-     - 11.5
-     - 12.2
+     - 5 and 1, 5 and 1
+     - 9.7
+     - 10.7
+     - 11.3
+     - 8.3
    * - ``array_read`` (``signoff/coorbit_array.toml``)
      - one read
      - 3, 3
-     - 11.6
      - 7.1
      - 6.8
+     - 3.0
+     - 5.3
    * - ``write_margin`` and ``write_ability``
      - DC
      - 800, 800
-     - 8.2
      - 8.9
      - 10.1
+     - 8.8
+     - 7.3
    * - ``read_snm`` and ``hold_snm``
      - DC
-     - 1,005, 1,010
-     - 6.5
+     - 1,005, 1,005
      - 7.6
-     - 8.2
+     - 8.1
+     - 8.7
+     - 9.0
    * - ``bist_flow``, ``bist``, ``bist_reset`` and the logic fault
      - logic
      - 4, 4
-     - 2.6
-     - 2.3
+     - 2.1
+     - 2.8
      - 3.0
+     - 3.2
    * - ``cell_read`` and the circuit fault
      - DC
      - 10, 10
+     - 0.1
      - 0.2
-     - 0.3
-     - 0.3
-   * - Total of the sign-off runs, with extraction, DRC and LVS
+     - 0.2
+     - 0.1
+   * - Sum of the rows
      -
      -
-     - about 330
-     - 245
-     - 241
+     - 242
+     - 237
+     - 214
+     - 217
 
-The eight-core run took 34 minutes 12 s from the start of ``.ci/run`` to its end and ended
-SIGNOFF PASS on both configurations. It ran the commit before the last code change, which set Q
-and QB of every cell by ``.ic`` where the final revision sets Q alone; that change saves about
-38 s of operating point in each of the 13 whole-macro runs and changes no figure (Design notes,
-Metastable cells at the operating point). The two-core run of the final revision (``taskset -c
-0,1 bash .ci/run`` in a clean clone with an empty HOME, nothing else on the machine) took
-117 minutes 56 s and ended SIGNOFF PASS on both configurations: 116 minutes for the spec check of
-``signoff/coorbit.toml`` and 93 s for its planted faults. The five checkerboard runs took 1,603 to
-1,998 s each there, about 27 s a cycle, and the first shared its two cores with the function run
-and the drawn core's checks for its first 18 minutes.
+Before and after, each run is counted from its log, and the decoder, logic and circuit faults
+from their own runs inside the fault stage, so the columns before differ by up to 2 core-minutes a
+row from the table of the revision before, which counted the faults' whole stage. The
+``array_read`` row belongs to ``signoff/coorbit_array.toml``, which runs beside the other
+configuration for its first minutes.
 
-The run costs about 245 core-minutes, against about 330 before this revision and the 200 that
-two cores need for 100 minutes. The checkerboard runs alone take 148 to 155 of them: 69 active
-cycles at about 27 s a cycle, where the plan assumed 22 to 24 s. The model bench, 23 to 24
-core-minutes against 14 planned, is set by its macro read, which runs beside the DC runs. Both
-aims are missed, 30 minutes on eight cores and 100 minutes on two, and the two-core run also
-misses the 110 minutes that a slower machine needs to stay inside CI's limit of 120, so ``ci_time``
-stays in ``signoff/pending`` with these figures. An input stage that holds AQ and DQ until the
-rising edge, which would move the low phase's switching into the access, was not tried.
+The eight-core run of this revision took 32 minutes 41 s (1,961 s) from the start of ``.ci/run``
+to its end and ended SIGNOFF PASS on both configurations. The two-core run (``taskset -c 0,1 bash
+.ci/run`` in a clean clone with an empty HOME, nothing else on the machine) took 108 minutes 46 s
+(6,526 s) and ended SIGNOFF PASS on both: 6,406 s for the spec check of ``signoff/coorbit.toml``
+and 86 s for its planted faults. It ends inside the 110 minutes that keep a slower two-core
+machine within CI's limit of 120, by 74 s. Both aims are still missed, 100 minutes on two cores
+and 30 minutes on eight, so ``ci_time`` stays in ``signoff/pending`` with these figures.
+
+The five checkerboard runs take 147 of the 217 core-minutes of the two-core run: 1,605 to 1,933 s
+each, about 25 s a cycle, two at a time for the first 88 minutes. The same run at ss took 1,886 s
+in the run before and 1,933 s here, although this revision's operating point is about 50 s
+shorter, so one run's time moves by a few percent with the machine. The cuts of this revision
+(the operating point, the preset words, the array read's sweep and the model bench's small runs)
+saved about 20 core-minutes on two cores. The looser tolerances that would cut the checkerboard
+runs' points stop them after the stay (Design notes, Looser tolerances stop after the stay), and
+an input stage that holds AQ and DQ until the rising edge, which would move the low phase's
+switching into the access, was not tried.

@@ -669,3 +669,18 @@ the nodes that ngspice names are the clock and RET pins, which see no edge at th
 absolute voltage tolerance, 3e-5 or 1e-4 V against 1e-5 V, changed the access bench's
 iterations by less than 1.5% either way. The sign-off keeps Gear at 2e-4 with the default
 truncation factor.
+
+Run time after the second pass
+------------------------------
+
+With the operating point, the preset words, the array read's sweep and the model bench's small
+runs cut, a clean clone's ``.ci/run`` took 108 minutes 46 s pinned to two cores and 32 minutes
+41 s on eight, both SIGNOFF PASS. The two-core run is inside the 110 minutes by 74 s, and
+against the 117 minutes 56 s of the run before it gained 9 minutes 10 s. In core-minutes of the
+two two-core runs, the model bench fell from 24.4 to 16.2, ``function`` from 17.8 to 13.5 and
+``array_read`` from 6.8 to 5.3; the DC sample runs and ``decoder_block``, whose work did not
+change, took 4.3 fewer together, so about 2 minutes of the gain come from the machine rather than
+from the changes. The checkerboard
+runs still take 147 of 217 core-minutes; the measured ways to cut their points stop them after the
+stay (Looser tolerances stop after the stay, above), so the aims of 100 minutes on two cores and
+30 minutes on eight stay missed.

@@ -245,7 +245,8 @@ The revision with the periphery wire was read and run again: a clean clone's CI,
 tried as a new user would, the access bench under four solver settings and with its inner nodes
 written out, and held-out random traffic at two new corner points. The plan's shared checkerboard
 run was then checked by hand against the specification, the locked rows and the generator. Every
-row below is fixed, apart from the two-core run time of the first, which is still over its aim.
+row below is fixed, apart from the two-core run time of the first, which is inside CI's limit
+with the 110 minutes that a slower machine needs but still over its aim of 100.
 
 .. list-table::
    :header-rows: 1
@@ -259,23 +260,30 @@ row below is fixed, apart from the two-core run time of the first, which is stil
        keeps its 16 writes and 16 reads, the access bench keeps the six cycles that set up its
        slowest read, the decoder fault runs a typical-corner row, ``array_read`` lets the
        truncation error set its step, and Gear at a relative tolerance of 2e-4 was chosen on the
-       whole checkerboard run.
+       whole checkerboard run. A second pass set the cells at the operating point without
+       ``.ic``, preset the words that only reads need and cut the sweeps and parsing that the
+       array read and the model bench's small runs did not use.
      - The run-time table in the datasheet, with the eight-core and the pinned two-core runs of a
-       clean clone. The two-core run ended SIGNOFF PASS in 117 minutes 56 s, inside CI's 120 but
-       over the 110 aimed at, so the CI time stays in ``signoff/pending``.
+       clean clone. The two-core run ended SIGNOFF PASS in 117 minutes 56 s after the first pass
+       and in 108 minutes 46 s after the second, inside the 110 that a slower machine needs; the
+       aims of 100 minutes on two cores and 30 on eight are missed, so the CI time stays in
+       ``signoff/pending``.
    * - "Timestep too small" on the clock pin recurs under small changes and stops both split
        benches, and every whole-macro run starts with all 256 cells metastable.
      - serious
-     - Every cell is set by an ``.ic`` on its labelled Q and QB. The split stall came from the
-       zero-volt sources that ngspice's terminal probe floats between VDD and each block, under
-       KLU (Design notes, Stalled split benches), so the split bench gives each block group a
-       grounded source of its own.
+     - Every cell is set at the operating point: first by an ``.ic`` on its labelled Q, now by
+       a pull on Q that lets go after 100 ps (Design notes, Operating point without ``.ic``).
+       The split stall came from the zero-volt sources that ngspice's terminal probe floats
+       between VDD and each block, under KLU (Design notes, Stalled split benches), so the split
+       bench gives each block group a grounded source of its own.
      - ``split`` at tt and at ff, 70 C, run to its end, and every whole-macro deck of the
        sign-off at its corners under the chosen setting.
-   * - ``array_read`` forces 1,400 time points for one read.
+   * - ``array_read`` forces 1,400 time points for one read, and its 1 mV sweep for the sense
+       stage's switching point solves the whole array at each of 1,201 points.
      - minor
      - A 1 ns maximum step with a truncation tolerance of 1, so the truncation error sets the
-       step.
+       step, and a 20 mV sweep that brackets the switching point before a 1 mV sweep over 80 mV
+       (Design notes, Two smaller runs beside the macro).
      - ``array_read`` at tt, ss and ff, within 0.5% of the run with forced 10 ps steps (Design
        notes, Array read with the step set by the truncation error).
    * - The first budget for the shared run took its cost a cycle from the access bench before the

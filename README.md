@@ -38,8 +38,8 @@ extracted cell, and the last column names the run. Rows marked pending are liste
 |---|---|---|---|---|---|
 | Function, words read back wrong (whole macro) | 0 | 0 | 0 (tt only) | extracted array | met |
 | Checkerboard and inverse, bits read back wrong, 50 MHz | 0 | 0 | 0 (all five corners) | extracted array | met |
-| Read access, clock to DOUT, 20 fF | at most 6 ns | 1.099 ns (1.2 V, 27 C) | 1.803 ns (ss, 1.08 V, 0 C) | extracted array | met |
-| Read access, stretch | at most 4 ns | 1.099 ns (1.2 V, 27 C) | 1.803 ns (ss, 1.08 V, 0 C) | extracted array | met (stretch) |
+| Read access, clock to DOUT, 20 fF | at most 6 ns | 1.101 ns (1.2 V, 27 C) | 1.806 ns (ss, 1.08 V, 0 C) | extracted array | met |
+| Read access, stretch | at most 4 ns | 1.101 ns (1.2 V, 27 C) | 1.806 ns (ss, 1.08 V, 0 C) | extracted array | met (stretch) |
 | Read SNM at 1.08 V, worst of 100 samples | at least 120 mV | 441.6 mV (nominal) | 351.9 mV (ff) | extracted cell | met |
 | Hold SNM at 1.08 V, nominal devices (project row) | at least 120 mV | 441.6 mV | 395.0 mV (ff) | extracted cell | met |
 | Hold SNM at 0.7 V in retention, worst of 100 samples | at least 50 mV | 305.3 mV (nominal) | 243.1 mV (fs) | extracted cell | met |
@@ -54,7 +54,7 @@ extracted cell, and the last column names the run. Rows marked pending are liste
 | Array read, RWL to the sense switching point (project row) | at most 0.6 ns | 0.261 ns | 0.420 ns (ss) | extracted array | met |
 | LU.b, largest distance from N+ to a substrate tie (project row) | at most 20 um | 3.256 um | | drawn array | met |
 | Wide-line spacing violations, Metal1 to TopMetal2 (project row) | 0 | 0 | | drawn array | met |
-| Model read access against the transistors | within 15% | 6.7% | 11.7% (fs) | model against extracted array | met |
+| Model read access against the transistors | within 15% | 5.9% | 10.2% (fs) | model against extracted array | met |
 | Read current of one cell over the sense swing (project row) | at least 20 uA | 66.3 uA | 36.8 uA (ss) | extracted cell | met |
 | Retention bit-failure probability at 0.7 V, stretch | below 1e-6 a bit | 1.3e-689 | 8.2e-260 (fs) | model | met (stretch) |
 | March C- bench, cases where pass or fail_addr is wrong | 0 | 0 of 162 | | RTL against the macro's behavioural model | met |
@@ -65,8 +65,8 @@ extracted cell, and the last column names the run. Rows marked pending are liste
 
 The worst figures come from a clean-clone run of `.ci/run` pinned to two cores, which runs
 `signoff run` on `signoff/coorbit.toml` and on `signoff/coorbit_array.toml` (with zero DRC errors
-and an LVS match for the cell and the array); both ended SIGNOFF PASS, as they did in a run of the
-revision before on eight cores. One checkerboard run at each corner
+and an LVS match for the cell and the array); both ended SIGNOFF PASS, as they did in an
+eight-core run of the same revision, which printed the same figures. One checkerboard run at each corner
 carries the retention stay, the standby currents and the average power, and every read of it is
 checked. The typical access comes from `signoff sim signoff/coorbit.toml access --corner tt` at
 1.2 V and 27 C, and the typical cell figures from `signoff sim ... --corner tt --samples 0` at the
@@ -137,7 +137,7 @@ is signed off. A run with an item of `signoff/pending` still failing ends in SIG
 | `make layout` | Draws the cell and the 16 x 16 array into `build/gds/` with KLayout and the kit's PCells. |
 | `make sweeps` | Runs the cell sizing sweeps against supply (about 35 core-minutes, outside CI) and records them in `build/sweeps/` and `doc/sweeps.png`. |
 | `make macro` | Builds the netlists and the layout, runs the whole macro at the typical corner and plots CLK, RWL0, RBL0, LAT and DOUT0 to `doc/function_tt.png`. |
-| `make model` | Runs the model bench at the five corners at once (about 6 minutes) and draws `doc/model_access.png` and `doc/model_failure.png`. |
+| `make model` | Runs the model bench at the five corners at once (about 3 minutes) and draws `doc/model_access.png` and `doc/model_failure.png`. |
 | `make stability` | Runs 100 mismatch samples of each margin at every corner and draws `doc/butterfly.png`. |
 | `make cosim` | Runs the March C- controller in Icarus against the transistor macro in ngspice through d_cosim, for one background at tt (outside CI, more than an hour). |
 | `signoff sim signoff/coorbit.toml ctrl_timing --corner ss` | Measures setup, hold, clock high and low times and the output hold for the datasheet (about 8 minutes a corner). |
