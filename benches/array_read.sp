@@ -114,7 +114,8 @@ let trip_mv = 0
 
 * find the RBL level at which the skewed inverter output crosses half the supply. Every point of
 * a sweep solves the whole array too, so a 20 mV sweep brackets the crossing and a 1 mV sweep
-* over the 80 mV around it finds it.
+* over the 80 mV around it finds it; the window spans two coarse steps each way, so a crossing
+* that the coarse sweep misplaces by a whole step still falls inside it.
 dc VTRIP 0 $&supply 20m
 meas dc coarse when v(xtrip.s)=$&half fall=1
 let fine_from = coarse - 0.04

@@ -35,7 +35,9 @@ LEAKAGE_AGREEMENT = 0.05
 # a quiet phase is crossed in few points and a stopped clock costs few points
 MAX_STEP = "1u"
 
-# each cell's pull to its starting level at the operating point, gone after PRESET_RELEASE
+# each cell's pull to its starting level at the operating point, gone after PRESET_RELEASE.
+# 1 mS against the cell's own microamperes holds Q within a microvolt of its level, and 100 ps
+# ends the pull long before the first edge at FIRST_EDGE_NS
 PRESET_PREFIX = "BPRESET"
 PRESET_SIEMENS = "1m"
 PRESET_RELEASE = "100p"
@@ -283,7 +285,7 @@ class Bench:
         operating point that falls to nothing over the first 100 ps, long before the first edge.
         QB follows Q. An .ic on each Q set the cells as well, but ngspice scans every node of the
         circuit for each .ic node in each iteration of the operating point, which cost about 30 s a
-        run (Design notes, Metastable cells at the operating point). The names are the extracted
+        run (Design notes, Operating point without .ic). The names are the extracted
         array's; on a netlist without them a pull lands on a node of its own and sets nothing, so
         a preset word then reads back wrong.
         """

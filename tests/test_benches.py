@@ -107,18 +107,22 @@ print q_start qb_start
 """
 
 
-@pytest.mark.parametrize("level, q_expected", [("{vdd}", 1.2), ("0", 0.0)])
-def test_a_preset_pull_sets_a_metastable_latch_and_lets_go(tmp_path, level, q_expected):
+def run_latch(tmp_path, pull):
+    """The latch deck with the given pull lines, run to its figures."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    # the pull reaches the node through a zero-volt source, which reads its current
-    pull = benches.preset_pull("q", "pulled", level) + "\nvsense q pulled 0"
     (tmp_path / "latch.sp").write_text(PRESET_LATCH.format(pull=pull))
     result = subprocess.run(["ngspice", "-b", "latch.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=60)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
-    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE))
+    return dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE))
+
+
+@pytest.mark.parametrize("level, q_expected", [("{vdd}", 1.2), ("0", 0.0)])
+def test_a_preset_pull_sets_a_metastable_latch_and_lets_go(tmp_path, level, q_expected):
+    # the pull reaches the node through a zero-volt source, which reads its current
+    figures = run_latch(tmp_path, benches.preset_pull("q", "pulled", level) + "\nvsense q pulled 0")
     assert float(figures["q_start"]) == pytest.approx(q_expected, abs=0.05)
     assert float(figures["qb_start"]) == pytest.approx(1.2 - q_expected, abs=0.05)
     # the latch keeps the level after the pull is gone, and the pull carries no current then
@@ -128,13 +132,7 @@ def test_a_preset_pull_sets_a_metastable_latch_and_lets_go(tmp_path, level, q_ex
 
 def test_without_a_pull_the_latch_sits_metastable(tmp_path):
     # the same latch with no pull stays at half the supply, so the test above shows the pull's work
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    (tmp_path / "latch.sp").write_text(PRESET_LATCH.format(pull="vsense q pulled 0\nrpulled pulled 0 1e15"))
-    result = subprocess.run(["ngspice", "-b", "latch.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=60)
-    output = result.stdout + result.stderr
-    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE))
+    figures = run_latch(tmp_path, "vsense q pulled 0\nrpulled pulled 0 1e15")
     assert float(figures["q_start"]) == pytest.approx(0.6, abs=0.05)
 
 
