@@ -2,25 +2,11 @@
 
 import math
 
-# Periphery delay at the typical corner, the model's one fitted constant. It is the model
-# bench's transistor read at tt (1.033 ns) less C_RBL x dV / I_read there (0.169 ns), with
-# the extracted array, from `signoff sim signoff/coorbit.toml model --corner tt`.
-VDD_TT = 1.2
-T_P_TT_NS = 0.864
-I_READ_TT_UA = 66.29
-
 MIN_SAMPLES = 2
 
 
 class ModelError(ValueError):
     """A model parameter that cannot be used."""
-
-
-def periphery_delay_ns(vdd, i_read_ua):
-    """t_p, scaled as VDD / I_read from its value at the typical corner."""
-    if vdd <= 0 or i_read_ua <= 0:
-        raise ModelError(f"periphery delay needs a positive supply and read current, got {vdd} V, {i_read_ua} uA")
-    return T_P_TT_NS * (vdd / i_read_ua) / (VDD_TT / I_READ_TT_UA)
 
 
 def bitline_delay_ns(c_rbl_ff, dv_mv, i_read_ua):
@@ -30,14 +16,55 @@ def bitline_delay_ns(c_rbl_ff, dv_mv, i_read_ua):
     return c_rbl_ff * dv_mv / i_read_ua / 1000.0
 
 
-def access_ns(vdd, c_rbl_ff, dv_mv, i_read_ua):
-    """t_acc = t_p + C_RBL x dV / I_read."""
-    return periphery_delay_ns(vdd, i_read_ua) + bitline_delay_ns(c_rbl_ff, dv_mv, i_read_ua)
+def crossing_ns(times_ns, volts, level):
+    """First time a waveform rises through a level."""
+    for time0, time1, volts0, volts1 in zip(times_ns, times_ns[1:], volts, volts[1:]):
+        if volts0 < level <= volts1:
+            return time0 + (time1 - time0) * (level - volts0) / (volts1 - volts0)
+    raise ModelError(f"the waveform never rises through {level:.3f} V")
 
 
-def fitted_periphery_ns(transistor_access_ns, c_rbl_ff, dv_mv, i_read_ua):
-    """t_p at the typical corner, the access left once the bitline's share is taken off."""
-    return transistor_access_ns - bitline_delay_ns(c_rbl_ff, dv_mv, i_read_ua)
+def wordline_rise_ns(times_ns, rwl_volts, supply, wordline_volts, currents_ua):
+    """Delay that the wordline's rise adds to the bitline's discharge, in ns.
+
+    The cell's current follows the wordline as I(V_RWL) / I(VDD). Against a wordline that
+    steps to the supply at its half-supply crossing t50, the discharge loses the integral of
+    u(t - t50) - I(V_RWL(t)) / I(VDD).
+    """
+    if len(times_ns) != len(rwl_volts) or len(times_ns) < 3:
+        raise ModelError(f"the wordline waveform holds {len(times_ns)} times and {len(rwl_volts)} levels")
+    if any(later <= earlier for earlier, later in zip(times_ns, times_ns[1:])):
+        raise ModelError("the wordline waveform's times do not rise")
+    curve = sorted(zip(wordline_volts, currents_ua))
+    if len(curve) < 3 or curve[0][0] > 0.0 or curve[-1][0] < supply:
+        raise ModelError("the cell current against the wordline does not span 0 V to the supply")
+    full = interpolate(curve, supply)
+    if full <= 0:
+        raise ModelError(f"the cell current with the wordline at the supply is {full} uA")
+
+    half = crossing_ns(times_ns, rwl_volts, supply / 2.0)
+    ratios = [interpolate(curve, volts) / full for volts in rwl_volts]
+    if ratios[-1] < 0.99:
+        raise ModelError(f"the wordline has not settled: the cell carries {100 * ratios[-1]:.1f}% of its current at the end")
+
+    # trapezoids, split at t50 where the step turns on
+    lost = 0.0
+    for time0, time1, ratio0, ratio1 in zip(times_ns, times_ns[1:], ratios, ratios[1:]):
+        if time1 <= half:
+            lost -= (ratio0 + ratio1) / 2.0 * (time1 - time0)
+        elif time0 >= half:
+            lost += (time1 - time0) - (ratio0 + ratio1) / 2.0 * (time1 - time0)
+        else:
+            middle = ratio0 + (ratio1 - ratio0) * (half - time0) / (time1 - time0)
+            lost -= (ratio0 + middle) / 2.0 * (half - time0)
+            lost += (time1 - half) - (middle + ratio1) / 2.0 * (time1 - half)
+    return lost
+
+
+def access_ns(row_ns, rise_ns, bitline_ns, out_ns):
+    """t_acc = t_row + C_RBL x dV / I_read + t_out, with t_row = clock to RWL at half supply plus
+    the wordline's rise term."""
+    return row_ns + rise_ns + bitline_ns + out_ns
 
 
 def error_pct(model_ns, transistor_ns):

@@ -15,6 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SAMPLES = 30
 FIRST_SEED = 1
 ACTIVE_SUPPLIES = [0.9, 1.0, 1.08, 1.2, 1.32, 1.4]
+ACCESS_SUPPLIES = [1.08, 1.2, 1.32]
 RETENTION_SUPPLIES = [0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7]
 RETENTION_LOW = 0.2
 RETENTION_TARGET = 1e-6
@@ -277,6 +278,29 @@ let q = v(xcell.q)
 wrdata NAME.dat v(rbl) current q
 .endc"""
 
+WORDLINE_CURRENT = """\
+* one cell storing 1, the read bitline at the supply, the read wordline swept up from 0 V
+xcell wwl rwl wbl wblb rbl vdda 0 coorbit_cell
+vdda vdda 0 {vdd}
+vrwl rwl 0 0
+vwwl wwl_source 0 0
+rwwl wwl_source wwl 1k
+vwbl wbl_source 0 0
+rwbl wbl_source wbl 1k
+vwblb wblb_source 0 0
+rwblb wblb_source wblb 1k
+vrbl rbl 0 {vdd}
+.nodeset v(xcell.q)={vdd} v(xcell.qb)=0
+.csparam supply={vdd}
+.control
+set wr_singlescale
+set wr_vecnames
+dc vrwl 0 $&supply 5m
+let current = -i(vrbl)
+let q = v(xcell.q)
+wrdata NAME.dat v(rwl) current q
+.endc"""
+
 SENSE = """\
 * sense stage with its output latch closed, the read bitline swept down from the supply
 xsense rbl lat dout vdd 0 coorbit_sense
@@ -310,6 +334,58 @@ def sense_swing_mv(runner, name, vdd):
     return 1000.0 * (vdd - falling_crossing(data["v(rbl)"], data["s"], vdd / 2.0))
 
 
+def wordline_current(runner, name, vdd):
+    """The cell's read current against its wordline, with the read bitline at the supply."""
+    runner.run(name, WORDLINE_CURRENT.replace("NAME", name), vdd)
+    data = read_columns(runner.data(f"{name}.dat"), ["v(rwl)", "current", "q"])
+    if min(data["q"]) < 0.9 * vdd:
+        raise BenchError(f"{name}: the stored 1 fell to {min(data['q']):.3f} V during the wordline sweep")
+    return data["v(rwl)"], [1e6 * current for current in data["current"]]
+
+
+def block_deck(bench, **parameters):
+    """A committed deck of the model's block runs, its parameters set by the run."""
+    with open(os.path.join(ROOT, "benches", "model", f"{bench}.sp")) as handle:
+        lines = handle.read().splitlines()
+    text = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end").replace("$ROOT", ROOT)
+    for parameter, value in parameters.items():
+        text = substitute(text, rf"^\.param {parameter}=.*$", f".param {parameter}={value:.6g}",
+                          f"{parameter} parameter")
+    return text
+
+
+def row_timing(runner, name, vdd):
+    """Clock edge to the selected read wordline at half supply, and the wordline's waveform."""
+    log = runner.run(name, block_deck("row").replace("row.dat", f"{name}.dat"), vdd)
+    values = parse_figures(log, ["row_ns", "other_rwl_mv"])
+    if values["other_rwl_mv"] > 100.0 * vdd:
+        raise BenchError(f"{name}: an unselected wordline rose to {values['other_rwl_mv']:.0f} mV")
+    if not 0 < values["row_ns"] < 5:
+        raise BenchError(f"{name}: clock to wordline {values['row_ns']:g} ns lies outside the access")
+    data = read_columns(runner.data(f"{name}.dat"), ["time", "v(clk)", "v(rwl1)"])
+    times = [1e9 * time for time in data["time"]]
+    try:
+        edge = model.crossing_ns(times, data["v(clk)"], vdd / 2.0)
+    except model.ModelError as error:
+        raise BenchError(f"{name}: the clock: {error}") from error
+
+    # keep the wordline from the clock edge to its peak, before the access pulse ends
+    rwl = data["v(rwl1)"]
+    first = next(index for index, time in enumerate(times) if time >= edge)
+    peak = max(range(first, len(rwl)), key=lambda index: rwl[index])
+    return values["row_ns"], times[first:peak + 1], rwl[first:peak + 1]
+
+
+def output_delay_ns(runner, name, vdd, slope_v_per_ns, dv_mv):
+    """Sense input at its trip level to DOUT at half supply, the bitline falling at the read's slope."""
+    deck = block_deck("sense_out", rbl_slope=slope_v_per_ns * 1e9, rbl_trip=vdd - dv_mv / 1000.0)
+    log = runner.run(name, deck, vdd)
+    delay = parse_figures(log, ["out_ns"])["out_ns"]
+    if not 0 < delay < 5:
+        raise BenchError(f"{name}: sense to DOUT {delay:g} ns lies outside the access")
+    return delay
+
+
 def bitline_deck(dv_mv):
     """The extracted array with column 0's precharge and sense stage; RBL0 stepped down by dV."""
     words = range(16)
@@ -334,17 +410,24 @@ def bitline_deck(dv_mv):
               f"* RBL0 driven through 1 kOhm, stepped down by dV = {dv_mv:.1f} mV at 1 ns",
               f"vstep step 0 pwl(0 {{vdd}} 1n {{vdd}} 1.2n {{vdd - {dv_mv / 1000.0:.5f}}})",
               "rstep step rbl0 1k",
-              ".tran 5p 4n",
-              ".save i(vstep) v(rbl0)",
+              "* The step's charge is integrated on a 1 pF meter, so the truncation error sets the",
+              "* time step. A measure that integrated i(vstep) read 8% high on those steps.",
+              "fmeter 0 meter vstep 1",
+              "cmeter meter 0 1p",
+              "rmeter meter 0 1e12",
+              ".tran 5p 4n 0 1u",
+              ".save i(vstep) v(rbl0) v(meter)",
               ".control",
               "run",
               "let baseline = 0",
               "meas tran baseline find i(vstep) at=0.9n > /dev/null",
-              "let charge = 0",
-              "meas tran charge integ i(vstep) from=0.9n to=4n > /dev/null",
+              "let before = 0",
+              "meas tran before find v(meter) at=0.9n > /dev/null",
+              "let after = 0",
+              "meas tran after find v(meter) at=4n > /dev/null",
               "let settled = 0",
               "meas tran settled find v(rbl0) at=4n > /dev/null",
-              "let charge_fc = (charge - baseline * 3.1n) * 1e15",
+              "let charge_fc = (after - before - baseline * 3.1n / 1p) * 1000",
               "print charge_fc settled",
               ".endc"]
     return "\n".join(lines)
@@ -394,8 +477,8 @@ def main():
         runner = Runner(env)
         vdd = float(env["SIGNOFF_VDD"])
         vret = float(env["SIGNOFF_VRET"])
-        if vdd not in ACTIVE_SUPPLIES:
-            raise BenchError(f"the corner supply {vdd:g} V is not on the active supply grid")
+        if vdd not in ACCESS_SUPPLIES:
+            raise BenchError(f"the corner supply {vdd:g} V is not on the access curve's supplies")
         if vret not in RETENTION_SUPPLIES:
             raise BenchError(f"the retention supply {vret:g} V is not on the retention grid")
         print(f"model: corner {env['SIGNOFF_CORNER']}, {vdd:g} V, {env['SIGNOFF_TEMP']} C")
@@ -422,6 +505,27 @@ def main():
         # bitline load of the drawn column
         c_rbl = bitline_capacitance_ff(runner, vdd, dv_mv)
         print(f"model: C_RBL {c_rbl:.2f} fF over a {dv_mv:.1f} mV step")
+
+        # access terms from the periphery's block runs at each supply of the access curve
+        terms = {"supply": [], "row_ns": [], "rise_ns": [], "bitline_ns": [], "out_ns": []}
+        for volts in ACCESS_SUPPLIES:
+            tag = f"{volts * 1000:.0f}"
+            index = ACTIVE_SUPPLIES.index(volts)
+            dv, current = curves["dv_mv"][index], curves["i_read_ua"][index]
+            row, times, rwl = row_timing(runner, f"row_{tag}", volts)
+            wordline_volts, wordline_ua = wordline_current(runner, f"wordline_current_{tag}", volts)
+            rise = model.wordline_rise_ns(times, rwl, volts, wordline_volts, wordline_ua)
+            bitline = model.bitline_delay_ns(c_rbl, dv, current)
+            out = output_delay_ns(runner, f"sense_out_{tag}", volts, current / c_rbl, dv)
+            for key, value in (("supply", volts), ("row_ns", row), ("rise_ns", rise),
+                               ("bitline_ns", bitline), ("out_ns", out)):
+                terms[key].append(value)
+            print(f"model: {volts:g} V: clock to RWL {row:.3f} ns, wordline rise {rise:.3f} ns, "
+                  f"bitline {bitline:.3f} ns, sense to DOUT {out:.3f} ns")
+        here = ACCESS_SUPPLIES.index(vdd)
+        row_ns, rise_ns, bitline_ns, out_ns = (terms[key][here] for key in
+                                               ("row_ns", "rise_ns", "bitline_ns", "out_ns"))
+        predicted = model.access_ns(row_ns, rise_ns, bitline_ns, out_ns)
 
         # nominal margins against supply
         read_nominal = {v: snm_mv(runner, f"read_snm_{v * 1000:.0f}", "read_snm", v) for v in ACTIVE_SUPPLIES}
@@ -457,8 +561,6 @@ def main():
         return 1
 
     # model figures at the corner
-    predicted = model.access_ns(vdd, c_rbl, dv_mv, i_read)
-    periphery = model.periphery_delay_ns(vdd, i_read)
     supplies = {"read_snm": vdd, "hold_snm": vret, "write": vdd}
     bit_fail = model.bit_failure_log10(margins, supplies)
     ret_fail = hold_margin.log10_failure(vret)
@@ -469,9 +571,9 @@ def main():
     record = {
         "corner": env["SIGNOFF_CORNER"], "vdd": vdd, "temp": float(env["SIGNOFF_TEMP"]), "vret": vret,
         "c_rbl_ff": c_rbl, "dv_mv": dv_mv, "i_read_ua": i_read, "access_ns": predicted,
-        "transistor_access_ns": measured["access_ns"], "curves": curves,
-        "model_access_ns": [model.access_ns(v, c_rbl, d, i) for v, d, i in
-                            zip(curves["supply"], curves["dv_mv"], curves["i_read_ua"])],
+        "transistor_access_ns": measured["access_ns"], "curves": curves, "access_terms": terms,
+        "model_access_ns": [model.access_ns(*parts) for parts in
+                            zip(terms["row_ns"], terms["rise_ns"], terms["bitline_ns"], terms["out_ns"])],
         "margins": {margin.name: {"samples_mv": {f"{volts:g}": values for volts, values in margin.samples.items()},
                                   "offsets_mv": margin.offsets, "sigmas_mv": margin.sigmas,
                                   "nominal_mv": margin.nominal} for margin in margins},
@@ -486,7 +588,10 @@ def main():
     print(f"access_ns = {predicted:.4f}")
     print(f"transistor_access_ns = {measured['access_ns']:.4f}")
     print(f"access_error_pct = {model.error_pct(predicted, measured['access_ns']):.2f}")
-    print(f"periphery_ns = {periphery:.4f}")
+    print(f"row_ns = {row_ns:.4f}")
+    print(f"rise_ns = {rise_ns:.4f}")
+    print(f"bitline_ns = {bitline_ns:.4f}")
+    print(f"out_ns = {out_ns:.4f}")
     print(f"i_read_ua = {i_read:.3f}")
     print(f"c_rbl_ff = {c_rbl:.3f}")
     print(f"dv_mv = {dv_mv:.2f}")

@@ -38,7 +38,7 @@ def load(out, corner):
             record = json.load(handle)
     except (OSError, ValueError) as error:
         raise SystemExit(f"model_plot: cannot read {path}: {error}")
-    for key in ("vdd", "curves", "model_access_ns", "transistor_access_ns", "margins", "vret"):
+    for key in ("vdd", "access_terms", "model_access_ns", "transistor_access_ns", "margins", "vret"):
         if key not in record:
             raise SystemExit(f"model_plot: {path} has no {key!r}")
     return record
@@ -56,16 +56,17 @@ def plot_access(records, output):
     figure, axis = pyplot.subplots(figsize=(5.6, 3.8), dpi=90)
     for corner, record in records.items():
         colour = COLOURS[corner]
-        axis.plot(record["curves"]["supply"], record["model_access_ns"], color=colour, linewidth=1.2,
+        axis.plot(record["access_terms"]["supply"], record["model_access_ns"], color=colour, linewidth=1.2,
                   label=f"{corner}, {record['temp']:g} C, model")
         axis.plot([record["vdd"]], [record["transistor_access_ns"]], "o", color=colour, markersize=5)
     axis.plot([], [], "o", color="grey", label="transistors, extracted array")
-    axis.set_xlabel("VDD = VDDA (V)", fontsize=8)
+    axis.set_xlabel("VDD = VDDA (V), block runs at 1.08, 1.2 and 1.32 V", fontsize=8)
     axis.set_ylabel("read access (ns)", fontsize=8)
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
-    axis.set_title("Model access against supply, transistor reads at each corner's own supply", fontsize=8)
+    axis.set_title("Model access from block runs against supply, transistor reads at each corner's supply",
+                   fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     print(f"model_plot: wrote {output}")
@@ -127,6 +128,10 @@ def main(argv=None):
         run_corners(args.out, CORNERS)
     records = {corner: load(args.out, corner) for corner in CORNERS}
     for corner, record in records.items():
+        terms = record["access_terms"]
+        for index, volts in enumerate(terms["supply"]):
+            parts = ", ".join(f"{key} {terms[key][index]:.3f}" for key in ("row_ns", "rise_ns", "bitline_ns", "out_ns"))
+            print(f"model_plot: {corner}: {volts:g} V: {parts}, access {record['model_access_ns'][index]:.3f} ns")
         error = model.error_pct(record["access_ns"], record["transistor_access_ns"])
         print(f"model_plot: {corner}: model {record['access_ns']:.3f} ns, transistors "
               f"{record['transistor_access_ns']:.3f} ns, {error:.1f}%")

@@ -34,21 +34,72 @@ def test_bitline_delay_follows_capacitance_and_swing():
     assert model.bitline_delay_ns(20.0, 400.0, 80.0) == pytest.approx(base / 2)
 
 
-def test_periphery_delay_scales_as_supply_over_current():
-    at_tt = model.periphery_delay_ns(model.VDD_TT, model.I_READ_TT_UA)
-    assert at_tt == pytest.approx(model.T_P_TT_NS)
-    assert model.periphery_delay_ns(model.VDD_TT, model.I_READ_TT_UA / 2) == pytest.approx(2 * at_tt)
-    assert model.periphery_delay_ns(model.VDD_TT / 2, model.I_READ_TT_UA) == pytest.approx(at_tt / 2)
+def test_access_is_the_sum_of_its_terms():
+    assert model.access_ns(0.5, 0.1, 0.2, 0.3) == pytest.approx(1.1)
+    assert model.access_ns(1.0, 0.2, 0.4, 0.6) == pytest.approx(2 * model.access_ns(0.5, 0.1, 0.2, 0.3))
 
 
-def test_access_is_the_sum_of_both_delays():
-    expected = model.T_P_TT_NS + 20.0 * 400.0 / model.I_READ_TT_UA / 1000.0
-    assert model.access_ns(model.VDD_TT, 20.0, 400.0, model.I_READ_TT_UA) == pytest.approx(expected)
+def test_the_model_holds_no_figure_of_its_own():
+    # every delay and current comes from the run, so the module keeps no float constant
+    floats = {name: value for name, value in vars(model).items()
+              if isinstance(value, float) and not name.startswith("_")}
+    assert floats == {}
+    for name in ("T_P_TT_NS", "I_READ_TT_UA", "VDD_TT", "periphery_delay_ns", "fitted_periphery_ns"):
+        assert not hasattr(model, name)
 
 
-def test_fitted_periphery_undoes_the_equation():
-    access = model.access_ns(model.VDD_TT, 23.0, 480.0, model.I_READ_TT_UA)
-    assert model.fitted_periphery_ns(access, 23.0, 480.0, model.I_READ_TT_UA) == pytest.approx(model.T_P_TT_NS)
+# wordline rise term: a cell current that follows the wordline linearly above 0.6 V
+
+LINEAR_VOLTS = [0.0, 0.6, 1.2]
+LINEAR_UA = [0.0, 0.0, 60.0]
+
+
+def ramp(start_ns, rise_ns, supply=1.2, stop_ns=5.0, points=2001):
+    times = [stop_ns * index / (points - 1) for index in range(points)]
+    volts = [supply * min(1.0, max(0.0, (time - start_ns) / rise_ns)) for time in times]
+    return times, volts
+
+
+def test_wordline_rise_of_a_ramp_known_answer():
+    # RWL ramps over 1 ns from 1 ns, so t50 is 1.5 ns. The current ratio is 2t - 1 for t in
+    # [0.5, 1] of the ramp, so the charge lost after t50 is the integral of 2 - 2t, 0.25 ns.
+    times, volts = ramp(1.0, 1.0)
+    assert model.wordline_rise_ns(times, volts, 1.2, LINEAR_VOLTS, LINEAR_UA) == pytest.approx(0.25, abs=1e-3)
+
+
+def test_wordline_rise_scales_with_the_edge_and_vanishes_for_a_step():
+    slow = model.wordline_rise_ns(*ramp(1.0, 2.0), 1.2, LINEAR_VOLTS, LINEAR_UA)
+    fast = model.wordline_rise_ns(*ramp(1.0, 1.0), 1.2, LINEAR_VOLTS, LINEAR_UA)
+    assert slow == pytest.approx(2 * fast, rel=1e-2)
+    step = model.wordline_rise_ns(*ramp(1.0, 0.0025), 1.2, LINEAR_VOLTS, LINEAR_UA)
+    assert abs(step) < 2e-3
+
+
+def test_current_below_half_supply_shortens_the_rise_term():
+    # a cell that conducts from 0 V gains charge before t50, which counts against the term
+    early = model.wordline_rise_ns(*ramp(1.0, 1.0), 1.2, [0.0, 0.6, 1.2], [0.0, 30.0, 60.0])
+    assert early == pytest.approx(0.0, abs=1e-3)
+
+
+def test_wordline_rise_refuses_an_unsettled_or_garbled_wordline():
+    times, volts = ramp(1.0, 1.0, stop_ns=1.8)
+    with pytest.raises(ModelError, match="settled"):
+        model.wordline_rise_ns(times, volts, 1.2, LINEAR_VOLTS, LINEAR_UA)
+    times, volts = ramp(1.0, 1.0)
+    with pytest.raises(ModelError, match="never rises"):
+        model.wordline_rise_ns(times, [0.1 * value for value in volts], 1.2, LINEAR_VOLTS, LINEAR_UA)
+    with pytest.raises(ModelError, match="do not rise"):
+        model.wordline_rise_ns(times[::-1], volts, 1.2, LINEAR_VOLTS, LINEAR_UA)
+    with pytest.raises(ModelError, match="span"):
+        model.wordline_rise_ns(times, volts, 1.2, [0.0, 0.6, 1.0], [0.0, 0.0, 50.0])
+    with pytest.raises(ModelError, match="holds"):
+        model.wordline_rise_ns(times, volts[:-1], 1.2, LINEAR_VOLTS, LINEAR_UA)
+
+
+def test_crossing_is_on_the_rising_edge():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    volts = [1.2, 0.0, 0.0, 1.2, 1.2]
+    assert model.crossing_ns(times, volts, 0.6) == pytest.approx(2.5)
 
 
 @pytest.mark.parametrize("arguments", [(0.0, 400.0, 40.0), (20.0, -1.0, 40.0), (20.0, 400.0, 0.0)])
@@ -363,3 +414,104 @@ def test_only_the_decks_that_place_the_array_include_it(tmp_path, monkeypatch):
     assert f".include {tmp_path / 'cells_without_array.spice'}" in small
     assert f".include {tmp_path / 'cells.spice'}" in large
     assert ".subckt coorbit_array" not in (tmp_path / "cells_without_array.spice").read_text()
+
+
+# block runs of the access terms
+
+def test_block_decks_take_their_parameters():
+    deck = model_bench.block_deck("sense_out", rbl_slope=2.5e9, rbl_trip=0.7)
+    assert ".param rbl_slope=2.5e+09" in deck and ".param rbl_trip=0.7" in deck
+    assert "slope_not_given" not in deck and "trip_not_given" not in deck
+    assert "$ROOT" not in model_bench.block_deck("row")
+
+
+def test_a_block_deck_without_its_parameter_fails():
+    with pytest.raises(model_bench.BenchError, match="wire parameter"):
+        model_bench.block_deck("row", wire=1.0)
+
+
+def test_the_output_deck_has_no_slope_of_its_own():
+    # a run that forgot to set the slope must fail in ngspice, not take an old figure
+    with open(os.path.join(ROOT, "benches", "model", "sense_out.sp")) as handle:
+        text = handle.read()
+    assert ".param rbl_slope=slope_not_given" in text
+    assert ".param rbl_trip=trip_not_given" in text
+
+
+def row_data(path, rise_start_ns=5.3, points=400):
+    """A wrdata file of the row deck: the clock at 5 ns and RWL rising over 0.2 ns."""
+    lines = [" time v(clk) v(rwl1)"]
+    for index in range(points):
+        time = 9e-9 * index / (points - 1)
+        clock = 1.2 * min(1.0, max(0.0, (time - 4.9e-9) / 0.2e-9))
+        rwl = 1.2 * min(1.0, max(0.0, (time - rise_start_ns * 1e-9) / 0.2e-9))
+        if time > 8e-9:
+            rwl = 0.0
+        lines.append(f" {time:.6e} {clock:.6e} {rwl:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_row_timing_keeps_the_wordline_from_the_edge_to_its_peak(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "echo 'row_ns = 0.4'\necho 'other_rwl_mv = 0.2'\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    row_data(tmp_path / "row_1200.dat")
+    row, times, volts = model_bench.row_timing(runner_in(tmp_path), "row_1200", 1.2)
+    assert row == pytest.approx(0.4)
+    assert times[0] >= 5.0 and times[0] < 5.05
+    assert volts[-1] == pytest.approx(1.2) and times[-1] < 8.0
+    assert max(volts) == volts[-1]
+
+
+@pytest.mark.parametrize("script, message", [
+    ("echo 'row_ns = 0.4'\necho 'other_rwl_mv = 700'\n", "unselected"),
+    ("echo 'row_ns = -0.1'\necho 'other_rwl_mv = 0.2'\n", "outside"),
+    ("echo 'row_ns = 0.4'\n", "other_rwl_mv"),
+])
+def test_row_timing_refuses_a_wrong_row(tmp_path, monkeypatch, script, message):
+    fake_ngspice(tmp_path, script)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    row_data(tmp_path / "row_1200.dat")
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.row_timing(runner_in(tmp_path), "row_1200", 1.2)
+
+
+def test_row_timing_without_its_waveform_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "echo 'row_ns = 0.4'\necho 'other_rwl_mv = 0.2'\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(model_bench.BenchError, match="cannot read"):
+        model_bench.row_timing(runner_in(tmp_path), "row_1200", 1.2)
+
+
+@pytest.mark.parametrize("script, message", [("echo 'out_ns = -1e-09'\n", "outside"),
+                                             ("echo 'out_ns = slow'\n", "out_ns"), ("true\n", "out_ns")])
+def test_output_delay_refuses_a_missing_or_wrong_figure(tmp_path, monkeypatch, script, message):
+    fake_ngspice(tmp_path, script)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.output_delay_ns(runner_in(tmp_path), "sense_out", 1.2, 2.8, 480.0)
+
+
+def test_output_deck_gets_the_slope_and_trip_of_the_read(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "echo 'out_ns = 0.3'\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    # 66 uA into 23 fF is 2.87 V/ns, and the trip lies 480 mV below the 1.2 V supply
+    assert model_bench.output_delay_ns(runner_in(tmp_path), "sense_out", 1.2, 66.0 / 23.0, 480.0) == 0.3
+    deck = (tmp_path / "sense_out.sp").read_text()
+    assert ".param rbl_slope=2.86957e+09" in deck
+    assert ".param rbl_trip=0.72" in deck
+
+
+def test_bitline_capacitance_is_the_step_charge_over_the_step(tmp_path, monkeypatch):
+    # 11.2 fC over a 480 mV step is 23.33 fF
+    fake_ngspice(tmp_path, "echo 'charge_fc = 1.12e+01'\necho 'settled = 0.72'\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    assert model_bench.bitline_capacitance_ff(runner_in(tmp_path), 1.2, 480.0) == pytest.approx(23.333, abs=1e-3)
+    deck = (tmp_path / "bitline.sp").read_text()
+    assert "fmeter 0 meter vstep 1" in deck and "cmeter meter 0 1p" in deck
+
+
+def test_bitline_capacitance_refuses_a_step_that_did_not_settle(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "echo 'charge_fc = 1.12e+01'\necho 'settled = 0.9'\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(model_bench.BenchError, match="settled"):
+        model_bench.bitline_capacitance_ff(runner_in(tmp_path), 1.2, 480.0)
