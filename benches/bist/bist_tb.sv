@@ -4,6 +4,9 @@
 
 // The expected result of each case comes from a plain March C- written out below, run over its
 // own copy of the macro's faulty memory (the model's package), and never from the controller.
+// The expected result of each read injection comes with it from the injection file. The macro
+// model logs every access of the run to the access log, and the bench marks each run there, so
+// that the bench runner can compare the accesses with its own list of March C- operations.
 module bist_tb;
 
     import coorbit_fault_pkg::*;
@@ -12,14 +15,16 @@ module bist_tb;
 
     localparam real PERIOD = 20.0;
     localparam int MAX_CASES = 256;
+    localparam int MAX_INJECTIONS = 512;
     // rising edges from the one after start is sampled to the one that sees done
     localparam int RUN_CYCLES = 802;
     localparam int BUDGET = 1000;
     localparam int RUN_WRITES = 400;
 
-    // No full bench needs more: MAX_CASES cases and the two runs of held_and_cleared, each at
-    // most BUDGET cycles after its reset and start, and the 100 idle cycles between those two.
-    parameter int WATCHDOG_CYCLES = (MAX_CASES + 2) * (BUDGET + 10) + 100;
+    // No full bench needs more: MAX_CASES cases, MAX_INJECTIONS injections and the two runs of
+    // held_and_cleared, each at most BUDGET cycles after its reset and start, and the 100 idle
+    // cycles between those two.
+    parameter int WATCHDOG_CYCLES = (MAX_CASES + MAX_INJECTIONS + 2) * (BUDGET + 10) + 100;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -58,6 +63,13 @@ module bist_tb;
     string  case_names [MAX_CASES];
     string  case_expectations [MAX_CASES];
     string  case_reasons [MAX_CASES];
+
+    // read injections from the injection file
+    int injection_count = 0;
+    int injection_reads [MAX_INJECTIONS];
+    int injection_offsets [MAX_INJECTIONS];
+    int injection_bits [MAX_INJECTIONS];
+    int injection_addresses [MAX_INJECTIONS];
 
     int cases = 0;
     int failures = 0;
@@ -208,6 +220,57 @@ module bist_tb;
             $fatal(1, "bist_tb: %s holds no case", path);
     endtask
 
+    // Each line is: read, its read number in the run, the rising edge of the read counted from
+    // the first edge of the run, the bit to invert and the address that must fail.
+    task automatic read_injections(input string path);
+        int    file;
+        int    number;
+        int    fields;
+        int    read_number;
+        int    offset;
+        int    bit_index;
+        int    address;
+        string line;
+        string trimmed;
+        string keyword;
+        string rest;
+        string problem;
+
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "bist_tb: cannot open the injection file %s", path);
+        number = 0;
+        while ($fgets(line, file) > 0) begin
+            number++;
+            trimmed = after_fields(line, 0);
+            if (trimmed.len() == 0 || trimmed.substr(0, 0) == "#")
+                continue;
+
+            // split the fields and check their ranges
+            fields = $sscanf(line, "%s %d %d %d %d", keyword, read_number, offset, bit_index,
+                             address);
+            rest = after_fields(line, 5);
+            problem = "";
+            if (fields != 5 || keyword != "read" || rest.len() != 0)
+                problem = "needs the word read and 4 numbers";
+            else if (read_number < 0 || offset < 1 || offset >= RUN_CYCLES - 1)
+                problem = "has a read number or edge outside the run";
+            else if (bit_index < 0 || bit_index > 15 || address < 0 || address > 15)
+                problem = "has a bit or address outside 0 to 15";
+            else if (injection_count == MAX_INJECTIONS)
+                problem = $sformatf("is beyond %0d injections", MAX_INJECTIONS);
+            if (problem.len() != 0)
+                $fatal(1, "bist_tb: %s line %0d %s", path, number, problem);
+
+            injection_reads[injection_count] = read_number;
+            injection_offsets[injection_count] = offset;
+            injection_bits[injection_count] = bit_index;
+            injection_addresses[injection_count] = address;
+            injection_count++;
+        end
+        $fclose(file);
+    endtask
+
     // reference March C- over its own faulty memory
     logic [255:0] reference_words;
     int           reference_written_at;
@@ -289,6 +352,7 @@ module bist_tb;
     int    run_cycles;
     int    run_writes;
     int    run_errors;
+    int    run_first_edge;
     int    errors_seen = 0;
     logic  run_finished;
 
@@ -302,17 +366,25 @@ module bist_tb;
         rst_n <= 1'b1;
     endtask
 
-    // Drive start for one cycle from a rising edge, so exactly one falling edge samples it.
-    task automatic pulse_start();
+    // Drive start for one cycle from a rising edge, so exactly one falling edge samples it. The
+    // model counts that rising edge in the same time step, so its count is read a quarter
+    // period later; the run begins at the next rising edge.
+    task automatic pulse_start(input int flip_offset, input int flip_bit);
         @(posedge clk);
         start <= 1'b1;
+        #(PERIOD / 4.0);
+        run_first_edge = macro.rising_edges + 1;
+        if (flip_offset > 0)
+            macro.flip_read(run_first_edge + flip_offset, flip_bit);
         @(posedge clk);
         start <= 1'b0;
     endtask
 
-    task automatic start_run();
+    // Run the controller once and mark the run's rising edges in the access log, with what its
+    // reads must return: fault_free, faulty (not compared) or flip READ BIT.
+    task automatic start_run(input string reads, input int flip_offset, input int flip_bit);
         int writes_before;
-        pulse_start();
+        pulse_start(flip_offset, flip_bit);
         writes_before = macro.writes;
         run_cycles = 1;
         while (!done && run_cycles < BUDGET) begin
@@ -325,6 +397,9 @@ module bist_tb;
         // every macro error since the last case counts against this one
         run_errors = macro.errors - errors_seen;
         errors_seen = macro.errors;
+
+        macro.note($sformatf("run %0d %0d %0d %s", cases + 1, run_first_edge,
+                             run_first_edge + run_cycles - 1, reads));
     endtask
 
     function automatic string outcome(input logic failed, input logic [3:0] address);
@@ -374,7 +449,7 @@ module bist_tb;
         expectation = case_expectations[index];
         reference_march(fault);
         power_up_and_reset(fault);
-        start_run();
+        start_run(fault.kind == FAULT_NONE ? "fault_free" : "faulty", 0, 0);
 
         problems = run_problems(reference_failed, reference_address);
         if (reference_unknown)
@@ -417,7 +492,7 @@ module bist_tb;
         reference_march(fault);
         power_up_and_reset(fault);
         fork
-            start_run();
+            start_run("faulty", 0, 0);
             begin
                 repeat (300) @(posedge clk);
                 if (busy !== 1'b1)
@@ -442,7 +517,7 @@ module bist_tb;
         // second run, fault-free, cleared by its start
         macro.power_up(fault_free);
         fork
-            start_run();
+            start_run("fault_free", 0, 0);
             begin
                 @(posedge clk);
                 @(posedge clk);
@@ -461,21 +536,55 @@ module bist_tb;
                 reference_address));
     endtask
 
+    // A fault-free macro returns one read of the run with one bit inverted, and the controller
+    // must fail at that read's address.
+    task automatic run_injection(input int index);
+        fault_t fault_free;
+        string  problems;
+        string  details;
+        int     address;
+
+        fault_free = '0;
+        address = injection_addresses[index];
+        power_up_and_reset(fault_free);
+        start_run($sformatf("flip %0d %0d", injection_reads[index], injection_bits[index]),
+                  injection_offsets[index], injection_bits[index]);
+
+        problems = run_problems(1'b1, 4'(address));
+        details = $sformatf("controller %s, bit %0d inverted, expected %s, %0d cycles",
+                            outcome(!pass, fail_addr), injection_bits[index],
+                            outcome(1'b1, 4'(address)), run_cycles);
+        record($sformatf("read_%0d", injection_reads[index]), problems.len() != 0 ? "failed" : "ok",
+               {details, problems});
+    endtask
+
     initial begin
         string path;
+        string injection_path;
 
         // An initialised low rst_n raises no event, so reset is asserted after time 0.
         #1 rst_n = 1'b0;
 
         if (!$value$plusargs("cases=%s", path))
             $fatal(1, "bist_tb: no +cases=FILE given");
+        if (!$value$plusargs("injections=%s", injection_path))
+            $fatal(1, "bist_tb: no +injections=FILE given");
+        if (macro.log_file == 0)
+            $fatal(1, "bist_tb: no +access_log=FILE given");
         read_cases(path);
-        $display("bist_tb: %0d cases from %s, t_acc %.2f ns, clock %.1f ns", case_count + 1, path,
-                 T_ACC, PERIOD);
+        read_injections(injection_path);
+        $display("bist_tb: %0d cases from %s and %0d read injections, t_acc %.2f ns, clock %.1f ns",
+                 case_count + 1, path, injection_count, T_ACC, PERIOD);
 
         for (int index = 0; index < case_count; index++)
             run_case(index);
         run_held_and_cleared();
+        for (int index = 0; index < injection_count; index++)
+            run_injection(index);
+
+        // The model logs the rising edge that saw the last done in the same time step.
+        #(PERIOD / 4.0);
+        macro.close_log();
 
         $display("bist_tb: %0d clock cycles of the watchdog's %0d", clock_cycles, WATCHDOG_CYCLES);
         $display("result cases %0d", cases);

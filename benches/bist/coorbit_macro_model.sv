@@ -87,6 +87,13 @@ package coorbit_fault_pkg;
         logic        aggressor_after;
         int          target;
 
+        // A fault-free macro stores the word alone; this skips the fault steps below, which
+        // change nothing without a fault and take most of the bench's time.
+        if (fault.kind == FAULT_NONE) begin
+            words[16 * address +: 16] = data;
+            return;
+        end
+
         words = decay(fault, words, written_at, cycle);
         reached = reached_words(fault, address);
         for (int word = 0; word < 16; word++) begin
@@ -128,6 +135,12 @@ package coorbit_fault_pkg;
     task automatic read_word(input fault_t fault, inout logic [255:0] words, input int written_at,
                              input logic [3:0] address, input int cycle, output logic [15:0] data);
         logic [15:0] reached;
+
+        // a fault-free macro returns the word alone
+        if (fault.kind == FAULT_NONE) begin
+            data = words[16 * address +: 16];
+            return;
+        end
 
         words = decay(fault, words, written_at, cycle);
         reached = reached_words(fault, address);
@@ -171,7 +184,25 @@ module coorbit_macro_model #(
     real          last_change = -1.0e9;
     real          last_rise = -1.0e9;
 
+    // rising edges of CLK since time 0, which power_up does not clear
+    int           rising_edges = 0;
+    int           flip_edge = 0;
+    int           flip_bit = 0;
+    int           log_file = 0;
+
     initial DOUT = 'x;
+
+    // Open the access log that +access_log=FILE names. Each rising edge of CLK writes one line:
+    // access EDGE A WE DIN DOUT, with the word a read returns or - for a write; retain EDGE; or
+    // unknown EDGE A WE DIN when an input is unknown.
+    initial begin
+        string path;
+        if ($value$plusargs("access_log=%s", path)) begin
+            log_file = $fopen(path, "w");
+            if (log_file == 0)
+                $fatal(1, "coorbit_macro_model: cannot open the access log %s", path);
+        end
+    end
 
     // power up with unknown contents and the given fault
     task power_up(input fault_t injected);
@@ -182,6 +213,26 @@ module coorbit_macro_model #(
         cycle = 0;
         reads = 0;
         writes = 0;
+        flip_edge = 0;
+    endtask
+
+    // The read at rising edge number at_edge returns its word with one bit inverted, and the
+    // stored word keeps that bit.
+    task flip_read(input int at_edge, input int bit_index);
+        flip_edge = at_edge;
+        flip_bit = bit_index;
+    endtask
+
+    // write a line of the bench's own into the access log
+    task note(input string line);
+        if (log_file != 0)
+            $fdisplay(log_file, "%s", line);
+    endtask
+
+    task close_log();
+        if (log_file != 0)
+            $fclose(log_file);
+        log_file = 0;
     endtask
 
     task report(input string message);
@@ -202,7 +253,9 @@ module coorbit_macro_model #(
         logic [15:0] data;
         logic [15:0] released;
         logic [15:0] restored;
+        bit   [15:0] staying;
 
+        rising_edges = rising_edges + 1;
         cycle = cycle + 1;
         if ($realtime - last_change < T_SETUP)
             report($sformatf("setup violation, input changed %.3f ns before CLK rose",
@@ -211,21 +264,33 @@ module coorbit_macro_model #(
 
         if (RET === 1'b1) begin
             // every wordline held low, DOUT held
+            if (log_file != 0)
+                $fdisplay(log_file, "retain %0d", rising_edges);
         end else if (RET !== 1'b0 || $isunknown(A) || $isunknown(WE)) begin
             report("unknown A, WE or RET at the rising edge of CLK");
+            if (log_file != 0)
+                $fdisplay(log_file, "unknown %0d %h %b %h", rising_edges, A, WE, DIN);
         end else if (WE) begin
             write_word(fault, words, written_at, A, DIN, cycle);
             writes = writes + 1;
+            if (log_file != 0)
+                $fdisplay(log_file, "access %0d %h %b %h -", rising_edges, A, WE, DIN);
         end else begin
             read_word(fault, words, written_at, A, cycle, data);
             reads = reads + 1;
 
+            // invert the one bit the bench asked for
+            if (rising_edges == flip_edge)
+                data[flip_bit] = !data[flip_bit];
+            if (log_file != 0)
+                $fdisplay(log_file, "access %0d %h %b %h %h", rising_edges, A, WE, DIN, data);
+
             // Bits that stay 1 pulse low while the output latch opens on the precharged
-            // bitline, and every other bit is unknown until the access time.
-            for (int index = 0; index < 16; index++) begin
-                released[index] = (DOUT[index] === 1'b1 && data[index] === 1'b1) ? 1'b0 : 1'bx;
-                restored[index] = (DOUT[index] === 1'b1 && data[index] === 1'b1) ? 1'b1 : 1'bx;
-            end
+            // bitline, and every other bit is unknown until the access time. An unknown bit
+            // of DOUT & data turns 0 in the two-state staying.
+            staying = DOUT & data;
+            released = {16{1'bx}} & ~staying;
+            restored = released | staying;
             if (T_RELEASE < T_ACC)
                 DOUT <= #(T_RELEASE) released;
             if (T_RELEASE + T_PULSE < T_ACC)
