@@ -9,7 +9,7 @@ ifdef PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 endif
 
-.PHONY: all requirements kit netlists layout macro sweeps model stability cosim test unit signoff clean
+.PHONY: all requirements kit netlists layout macro sweeps model stability nqs cosim test unit signoff clean
 
 all: netlists layout
 
@@ -51,6 +51,10 @@ model: netlists layout
 # 100 mismatch samples of each margin at every corner, and the butterfly plot, outside CI
 stability: netlists layout
 	$(PYTHON) -m coorbit.stability --run --out build/stability
+
+# timer chain under the kit's card and under its NQS build at ss and ff, outside CI
+nqs: kit
+	$(PYTHON) -m coorbit.nqs_check --out build/nqs
 
 # March C- controller in Icarus against the transistor macro in ngspice, one background, outside CI
 cosim: netlists layout

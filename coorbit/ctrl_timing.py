@@ -19,6 +19,10 @@ CELLS = (
     "coorbit_wdrv", "coorbit_precharge", "coorbit_sense",
 )
 
+# bitcell lines whose wire the circuit reduces by what each cell carries
+CELL = "coorbit_cell"
+CELL_LINES = ("RBL", "WBL", "WBLB", "RWL", "WWL")
+
 EDGE_NS = 0.2
 SOURCE_OHMS = "1k"
 FIRST_EDGE_NS = 3.0
@@ -116,13 +120,92 @@ def clock_changes(clock):
     return changes
 
 
-def deck(plan, header, netlist):
+class Column(NamedTuple):
+    """Cells that signoff's netlist defines, and the bitcell's own wire on each line in F."""
+
+    given: frozenset
+    wire: dict
+    source: str
+
+
+def subcircuits(text):
+    """Bodies of the subcircuits of a netlist, by lower-case name."""
+    found = {}
+    name = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1:
+            name = words[1].lower()
+            found[name] = [line]
+        elif name is not None:
+            found[name].append(line)
+            if words[:1] and words[0].lower() == ".ends":
+                name = None
+    return found
+
+
+def spice_number(text):
+    """A SPICE value such as 1.2e-16 or 0.93f, in base units."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?", text.lower())
+    if not match:
+        raise TimingError(f"cannot read the value {text}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def cell_wire(body):
+    """Capacitance of a bitcell subcircuit on each of its wordlines and bitlines."""
+    header = body[0].split()
+    ports = [port.upper() for port in header[2:]]
+    missing = [line for line in CELL_LINES if line not in ports]
+    if missing:
+        raise TimingError(f"{CELL} has no port {', '.join(missing)}")
+    wire = {line: 0.0 for line in CELL_LINES}
+    for line in body[1:]:
+        words = line.split()
+        if not words or words[0][0].upper() != "C":
+            continue
+        if len(words) < 4:
+            raise TimingError(f"cannot read the capacitor line: {line.strip()}")
+        value = spice_number(words[3])
+        for net in {words[1].upper(), words[2].upper()}:
+            if net in wire:
+                wire[net] += value
+    return wire
+
+
+def column_of(netlist=None):
+    """The cells that a netlist gives, and the bitcell's wire from it or from the schematic."""
+    given = {}
+    if netlist is not None:
+        try:
+            with open(netlist) as handle:
+                given = subcircuits(handle.read())
+        except OSError as error:
+            raise TimingError(f"cannot read {netlist}: {error.strerror}") from None
+    if CELL in given:
+        body, source = given[CELL], "signoff's netlist"
+    else:
+        path = os.path.join(ROOT, "cells", CELL + ".sp")
+        with open(path) as handle:
+            body, source = subcircuits(handle.read()).get(CELL), "cells/" + CELL + ".sp"
+        if body is None:
+            raise TimingError(f"{path} defines no {CELL}")
+    return Column(frozenset(given), cell_wire(body), source)
+
+
+def deck(plan, header, netlist, column=None):
+    column = column or column_of()
     lines = [
         "Coorbit control timing run",
         f".include {header}",
         f".include {netlist}",
     ]
-    lines += [f".include {os.path.join(ROOT, 'cells', cell + '.sp')}" for cell in CELLS]
+
+    # the project's cells that the netlist from signoff does not give
+    lines += [f".include {os.path.join(ROOT, 'cells', cell + '.sp')}" for cell in CELLS
+              if cell not in column.given]
+    lines.append(".param " + " ".join(f"cell_{line.lower()}={column.wire[line]:.6e}" for line in CELL_LINES))
     lines += [f".include {CIRCUIT}", ""]
 
     # sources through the pin resistance
@@ -287,9 +370,9 @@ def run_deck(folder, text):
         raise TimingError(f"ngspice exited with {result.returncode} in {folder}")
 
 
-def simulate(folder, plan, header, netlist):
+def simulate(folder, plan, header, netlist, column=None):
     """Run one plan in its own folder and return its waveforms."""
-    run_deck(folder, deck(plan, header, netlist))
+    run_deck(folder, deck(plan, header, netlist, column))
     waves = read_waves(os.path.join(folder, "waves.dat"))
     if waves.time[-1] < plan.stop - 1e-3:
         raise TimingError(f"the run in {folder} stopped at {waves.time[-1]:.3f} ns")
@@ -702,6 +785,7 @@ class Bench:
         self.folder = folder
         self.header = header
         self.netlist = netlist
+        self.column = column_of(netlist)
         self.vdd = vdd
         self.runs = 0
         self.most_points = 0
@@ -711,7 +795,7 @@ class Bench:
         if self.stopped.is_set():
             raise TimingError("stopped after a failure elsewhere")
         started = time.monotonic()
-        waves = simulate(os.path.join(self.folder, name), plan, self.header, self.netlist)
+        waves = simulate(os.path.join(self.folder, name), plan, self.header, self.netlist, self.column)
         with PRINT_LOCK:
             self.runs += 1
             self.most_points = max(self.most_points, len(waves.time))
@@ -796,6 +880,8 @@ def main():
         bench = environment()
         progress(f"corner {os.environ['SIGNOFF_CORNER']}, {bench.vdd:g} V, "
                  f"{os.environ.get('SIGNOFF_TEMP', '?')} C, {WORKERS} ngspice runs at a time")
+        wire = ", ".join(f"{line} {1e15 * bench.column.wire[line]:.3f} fF" for line in CELL_LINES)
+        progress(f"{CELL} from {bench.column.source}, its own wire {wire}")
 
         # The clock task runs in order, because its searches take the high time from its sequence.
         searches = input_searches()

@@ -419,3 +419,58 @@ def test_command_with_garbled_waveforms_fails(tmp_path):
     assert result.returncode != 0
     assert "lacks" in result.stderr or "fields" in result.stderr
     assert " = " not in result.stdout
+
+
+# column netlist
+
+EXTRACTED = """* coorbit_cell, extracted
+.subckt coorbit_cell WWL RWL WBL WBLB RBL VDDA VSS
+X0 VSS qb q VSS sg13_lv_nmos w=0.3u l=0.13u
+Cw0 RBL WBLB 1e-15
+Cw1 RBL VSS 0.5f
+Cw2 q RWL 2e-16
+Cw3 WWL VSS 3.0e-16
+.ends
+.subckt coorbit_latch D G GB Q VDD VSS
+.ends coorbit_latch
+"""
+
+
+def test_cell_wire_counts_each_capacitor_on_both_nets(tmp_path):
+    print("bitcell wire from a small extracted cell")
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    column = ctrl_timing.column_of(str(tmp_path / "cells.spice"))
+    assert column.given == {"coorbit_cell", "coorbit_latch"}
+    assert column.wire["RBL"] == pytest.approx(1.5e-15)
+    assert column.wire["WBLB"] == pytest.approx(1.0e-15)
+    assert column.wire["RWL"] == pytest.approx(0.2e-15)
+    assert column.wire["WWL"] == pytest.approx(0.3e-15)
+    assert column.wire["WBL"] == 0.0
+
+
+def test_deck_takes_the_given_cell_and_its_wire(tmp_path):
+    print("timing deck on an extracted cell")
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    column = ctrl_timing.column_of(str(tmp_path / "cells.spice"))
+    lines = ctrl_timing.deck(ctrl_timing.single({}, {}), "header.spice", "cells.spice", column).splitlines()
+    includes = [line for line in lines if line.startswith(".include") and "/cells/" in line]
+    assert not any("coorbit_cell.sp" in line for line in includes)
+    assert len(includes) == len(ctrl_timing.CELLS) - 1
+    params = next(line for line in lines if line.startswith(".param cell_"))
+    assert "cell_rbl=1.500000e-15" in params and "cell_wbl=0.000000e+00" in params
+
+
+def test_schematic_cell_carries_no_wire():
+    print("timing deck on the schematic cell")
+    column = ctrl_timing.column_of()
+    assert column.given == frozenset()
+    assert set(column.wire.values()) == {0.0}
+    lines = ctrl_timing.deck(ctrl_timing.single({}, {}), "header.spice", "cells.spice").splitlines()
+    assert sum("/cells/" in line for line in lines if line.startswith(".include")) == len(ctrl_timing.CELLS)
+
+
+def test_garbled_cell_capacitor_fails(tmp_path):
+    print("extracted cell with a capacitor of no value")
+    (tmp_path / "cells.spice").write_text(EXTRACTED.replace("0.5f", "half"))
+    with pytest.raises(TimingError, match="half"):
+        ctrl_timing.column_of(str(tmp_path / "cells.spice"))

@@ -36,10 +36,13 @@ XPRE pre_b rbl vdd coorbit_precharge
 XSENSE rbl lat dout vdd 0 coorbit_sense
 CDOUT dout 0 20f
 
-* bitline wire of column 0 of the extracted array
-CRBL rbl 0 14.8f
-CWBL wbl 0 12.3f
-CWBLB wblb 0 14.5f
+* Bitline wire of column 0 of the extracted array, less the share that the 16 cells carry:
+* cell_rbl, cell_wbl and cell_wblb are a cell's own capacitance on each line, none for the
+* schematic cell and about a sixteenth of the column's wire for the extracted one. The 1 aF
+* floor keeps a capacitor where the cells carry all of the wire.
+CRBL rbl 0 {max(14.8e-15 - 16*cell_rbl, 1e-18)}
+CWBL wbl 0 {max(12.3e-15 - 16*cell_wbl, 1e-18)}
+CWBLB wblb 0 {max(14.5e-15 - 16*cell_wblb, 1e-18)}
 
 * The other 15 columns are capacitors, by the input charges that column_block prints at tt
 * (0.89 fF of write driver on WREN, 0.92 fF of precharge on PRE_B, 1.03 fF of sense stage on
@@ -50,39 +53,40 @@ CPREB pre_b 0 33.79f
 CLAT lat 0 35.44f
 
 * The other 15 cells of each row: RWL 47 fF and WWL 15 fF of gates, with the extracted wire
-* (RWL 20.0 fF on the edge rows and 22.5 fF on the inner rows, WWL 19.8 fF).
-CRWL0 rwl0 0 67.0f
-CRWL1 rwl1 0 69.5f
-CRWL2 rwl2 0 69.5f
-CRWL3 rwl3 0 69.5f
-CRWL4 rwl4 0 69.5f
-CRWL5 rwl5 0 69.5f
-CRWL6 rwl6 0 69.5f
-CRWL7 rwl7 0 69.5f
-CRWL8 rwl8 0 69.5f
-CRWL9 rwl9 0 69.5f
-CRWL10 rwl10 0 69.5f
-CRWL11 rwl11 0 69.5f
-CRWL12 rwl12 0 69.5f
-CRWL13 rwl13 0 69.5f
-CRWL14 rwl14 0 69.5f
-CRWL15 rwl15 0 67.0f
-CWWL0 wwl0 0 34.8f
-CWWL1 wwl1 0 34.8f
-CWWL2 wwl2 0 34.8f
-CWWL3 wwl3 0 34.8f
-CWWL4 wwl4 0 34.8f
-CWWL5 wwl5 0 34.8f
-CWWL6 wwl6 0 34.8f
-CWWL7 wwl7 0 34.8f
-CWWL8 wwl8 0 34.8f
-CWWL9 wwl9 0 34.8f
-CWWL10 wwl10 0 34.8f
-CWWL11 wwl11 0 34.8f
-CWWL12 wwl12 0 34.8f
-CWWL13 wwl13 0 34.8f
-CWWL14 wwl14 0 34.8f
-CWWL15 wwl15 0 34.8f
+* (RWL 20.0 fF on the edge rows and 22.5 fF on the inner rows, WWL 19.8 fF), less the share
+* of it that the cell of column 0 carries (cell_rwl, cell_wwl).
+CRWL0 rwl0 0 {67.0e-15 - cell_rwl}
+CRWL1 rwl1 0 {69.5e-15 - cell_rwl}
+CRWL2 rwl2 0 {69.5e-15 - cell_rwl}
+CRWL3 rwl3 0 {69.5e-15 - cell_rwl}
+CRWL4 rwl4 0 {69.5e-15 - cell_rwl}
+CRWL5 rwl5 0 {69.5e-15 - cell_rwl}
+CRWL6 rwl6 0 {69.5e-15 - cell_rwl}
+CRWL7 rwl7 0 {69.5e-15 - cell_rwl}
+CRWL8 rwl8 0 {69.5e-15 - cell_rwl}
+CRWL9 rwl9 0 {69.5e-15 - cell_rwl}
+CRWL10 rwl10 0 {69.5e-15 - cell_rwl}
+CRWL11 rwl11 0 {69.5e-15 - cell_rwl}
+CRWL12 rwl12 0 {69.5e-15 - cell_rwl}
+CRWL13 rwl13 0 {69.5e-15 - cell_rwl}
+CRWL14 rwl14 0 {69.5e-15 - cell_rwl}
+CRWL15 rwl15 0 {67.0e-15 - cell_rwl}
+CWWL0 wwl0 0 {34.8e-15 - cell_wwl}
+CWWL1 wwl1 0 {34.8e-15 - cell_wwl}
+CWWL2 wwl2 0 {34.8e-15 - cell_wwl}
+CWWL3 wwl3 0 {34.8e-15 - cell_wwl}
+CWWL4 wwl4 0 {34.8e-15 - cell_wwl}
+CWWL5 wwl5 0 {34.8e-15 - cell_wwl}
+CWWL6 wwl6 0 {34.8e-15 - cell_wwl}
+CWWL7 wwl7 0 {34.8e-15 - cell_wwl}
+CWWL8 wwl8 0 {34.8e-15 - cell_wwl}
+CWWL9 wwl9 0 {34.8e-15 - cell_wwl}
+CWWL10 wwl10 0 {34.8e-15 - cell_wwl}
+CWWL11 wwl11 0 {34.8e-15 - cell_wwl}
+CWWL12 wwl12 0 {34.8e-15 - cell_wwl}
+CWWL13 wwl13 0 {34.8e-15 - cell_wwl}
+CWWL14 wwl14 0 {34.8e-15 - cell_wwl}
+CWWL15 wwl15 0 {34.8e-15 - cell_wwl}
 
 * address wire, and the write drivers of the other data bits
 CAQ0 aq0 0 7.92f
