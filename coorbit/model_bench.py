@@ -254,8 +254,8 @@ def write_margin_mv(runner, name, vdd, seed=None, mismatch=False):
     return 1000.0 * vdd - level
 
 
-READ_CURRENT = """\
-* one cell storing 1, its read wordline raised, the read bitline swept down from the supply
+CELL_READ = """\
+* one cell storing 1, its read wordline and bitline driven, one of them swept
 xcell wwl rwl wbl wblb rbl vdda 0 coorbit_cell
 vdda vdda 0 {vdd}
 vrwl rwl_source 0 {vdd}
@@ -272,34 +272,17 @@ vrbl rbl 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-dc vrbl $&supply 0 -5m
+SWEEP
 let current = -i(vrbl)
 let q = v(xcell.q)
-wrdata NAME.dat v(rbl) current q
+wrdata NAME.dat SWEPT current q
 .endc"""
 
-WORDLINE_CURRENT = """\
-* one cell storing 1, the read bitline at the supply, the read wordline swept up from 0 V
-xcell wwl rwl wbl wblb rbl vdda 0 coorbit_cell
-vdda vdda 0 {vdd}
-vrwl rwl 0 0
-vwwl wwl_source 0 0
-rwwl wwl_source wwl 1k
-vwbl wbl_source 0 0
-rwbl wbl_source wbl 1k
-vwblb wblb_source 0 0
-rwblb wblb_source wblb 1k
-vrbl rbl 0 {vdd}
-.nodeset v(xcell.q)={vdd} v(xcell.qb)=0
-.csparam supply={vdd}
-.control
-set wr_singlescale
-set wr_vecnames
-dc vrwl 0 $&supply 5m
-let current = -i(vrbl)
-let q = v(xcell.q)
-wrdata NAME.dat v(rwl) current q
-.endc"""
+# read bitline swept down from the supply with the wordline raised
+READ_CURRENT = CELL_READ.replace("SWEEP", "dc vrbl $&supply 0 -5m").replace("SWEPT", "v(rbl)")
+
+# read wordline swept up from 0 V with the bitline at the supply
+WORDLINE_CURRENT = CELL_READ.replace("SWEEP", "dc vrwl 0 $&supply 5m").replace("SWEPT", "v(rwl_source)")
 
 SENSE = """\
 * sense stage with its output latch closed, the read bitline swept down from the supply
@@ -337,10 +320,10 @@ def sense_swing_mv(runner, name, vdd):
 def wordline_current(runner, name, vdd):
     """The cell's read current against its wordline, with the read bitline at the supply."""
     runner.run(name, WORDLINE_CURRENT.replace("NAME", name), vdd)
-    data = read_columns(runner.data(f"{name}.dat"), ["v(rwl)", "current", "q"])
+    data = read_columns(runner.data(f"{name}.dat"), ["v(rwl_source)", "current", "q"])
     if min(data["q"]) < 0.9 * vdd:
         raise BenchError(f"{name}: the stored 1 fell to {min(data['q']):.3f} V during the wordline sweep")
-    return data["v(rwl)"], [1e6 * current for current in data["current"]]
+    return data["v(rwl_source)"], [1e6 * current for current in data["current"]]
 
 
 def block_deck(bench, **parameters):
