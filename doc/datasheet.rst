@@ -100,61 +100,71 @@ change that long before the edge.
      - ss, 1.08 V, 0 C
      - ss, 1.08 V, 70 C
      - ff, 1.32 V, 70 C
+     - ff, 1.32 V, 0 C
      - Bench
    * - Read access (at most 6 ns)
      - 1.101 ns
      - 1.806 ns
      - 1.772 ns
      - 0.761 ns
+     - 
      - ``access``, extracted array
    * - Output hold, edge to the first DOUT change
      - 
      - 0.89 ns
      - 0.87 ns
      - 0.37 ns
-     - ``ctrl_timing``
+     - 0.37 ns
+     - ``ctrl_timing``, extracted cell
    * - Setup and hold of A
      - 
      - 0.35, -0.05 ns
      - 0.35, -0.05 ns
      - 0.11, 0.02 ns
-     - ``ctrl_timing``
+     - 0.11, 0.02 ns
+     - ``ctrl_timing``, extracted cell
    * - Setup and hold of DIN
      - 
-     - -0.12, 0.70 ns
+     - -0.11, 0.70 ns
      - -0.12, 0.73 ns
      - -0.07, 0.39 ns
-     - ``ctrl_timing``
+     - -0.06, 0.35 ns
+     - ``ctrl_timing``, extracted cell
    * - Setup and hold of WE
      - 
-     - 0.92, -0.04 ns
+     - 0.91, -0.04 ns
      - 0.86, -0.02 ns
+     - 0.25, 0.03 ns
      - 0.27, 0.03 ns
-     - ``ctrl_timing``
+     - ``ctrl_timing``, extracted cell
    * - Setup and hold of RET
      - 
-     - 0.13, 6.44 ns
-     - 0.13, 7.36 ns
+     - 0.13, 6.48 ns
+     - 0.13, 7.39 ns
      - 0.07, 4.04 ns
-     - ``ctrl_timing``
+     - 0.07, 3.37 ns
+     - ``ctrl_timing``, extracted cell
    * - Minimum clock high time
      - 
-     - 6.51 ns
-     - 7.42 ns
+     - 6.55 ns
+     - 7.44 ns
      - 4.06 ns
-     - ``ctrl_timing``
+     - 3.39 ns
+     - ``ctrl_timing``, extracted cell
    * - Minimum clock low time
      - 
      - 2.44 ns
      - 2.42 ns
      - 0.95 ns
-     - ``ctrl_timing``
+     - 0.90 ns
+     - ``ctrl_timing``, extracted cell
    * - Highest clock frequency, nominal devices
      - 
-     - 112 MHz
-     - 102 MHz
+     - 111 MHz
+     - 101 MHz
      - 200 MHz
-     - ``ctrl_timing``
+     - 233 MHz
+     - ``ctrl_timing``, extracted cell
 
 The access comes from the ``access`` bench, which writes 0x0000 to word 0 and 0xFFFF to word 15,
 starts words 5 and 10 at 0x5555 and 0xAAAA, set at the operating point (Design notes, Words set at
@@ -170,16 +180,18 @@ run). Against the eight cycles of the revision before this one, which wrote all 
 and 1.780 ns), the six cycles give 1.806 and 1.772 ns (+0.2% and -0.4%).
 
 The ``ctrl_timing`` bench (``signoff sim signoff/coorbit.toml ctrl_timing --corner ss``, ``ff``,
-and ``ss --at temp=70``) simulates the control block and the decoder with one column of 16
-schematic cells, its write driver, precharge device and sense stage, and capacitors for the other
-15 columns and the wire of the macro netlist. It bisects each input edge against one clock edge in
+``ss --at temp=70`` and ``ff --at temp=0``) simulates the control block and the decoder with one
+column of 16 extracted cells, its write driver, precharge device and sense stage, and capacitors
+for the other 15 columns and the wire of the macro netlist, less the share of that wire that the
+extracted cells carry themselves. The table comes from those four runs on this revision. Against
+the same runs with the schematic cell (``--schematic``) every figure moved by 0.04 ns or less. It bisects each input edge against one clock edge in
 8 steps (12 to 14 ps) and judges the captured value, the wordline raised and the cell or DOUT that
 results. A0 and DIN0 stand for their buses, whose latches and loads are identical. WE has the
 longest setup, because a rising WE must also open the DIN latches before the edge, and DEN, which
 now crosses the 16 column slices, opens them 1.68 ns after the falling edge at ss, 0 C (0.77 ns at
 ff). The same wire lets DIN change only 0.70 ns after the rising edge at ss. The clock high time
 must cover the access until PRE_B falls and the precharge restarts, which the first access after an
-idle clock makes longest (7.42 ns at ss, 70 C). RET must be held for the same time, because it
+idle clock makes longest (7.44 ns at ss, 70 C). RET must be held for the same time, because it
 gates the enables of the running access, so keep RET steady while CLK is high. The pins ask for a
 RET setup of 0.3 ns, more than the 0.13 ns measured at ss, because ``ctrl_timing`` does not run
 sf and fs. The checkerboard run releases RET exactly 0.3 ns before the rising edge at every
@@ -193,7 +205,70 @@ the access pulse shortens, because the timer's discharge chain recharges only wh
 whole-macro row was run at 50 MHz, and no read or write was simulated with mismatch inside the
 shortened pulse, so 50 MHz is the operating frequency that this datasheet supports, and the
 highest frequency above is a nominal figure. These figures come from the schematic periphery with
-its estimated wire, and the whole-macro benches from the extracted array.
+its estimated wire, and the whole-macro benches from the extracted array. The output hold and the
+holds at ff are the smaller of the two ff temperatures' figures: the output hold is 0.365 ns at
+0 C against 0.373 ns at 70 C, while DIN and RET need their longer holds at 70 C.
+
+The access pulse comes from a timer whose discharge path is seven NMOS of 1 um in series (TX to
+TM). The kit's quasi-static model represents each of those segments: the ``nqs_check`` bench
+(``make nqs``) runs the control block's own stimulus with the chain on the kit's card and on a
+reference card, the kit's lv NMOS card at rfmode = 0 on the kit's non-quasi-static build of the
+same model with swnqs = 5, typed out from the kit into the run folder at run time. A third card,
+that build with swnqs = 0, must repeat the kit's pulse. Every card runs at a relative tolerance of
+1e-4, because the non-quasi-static build stops with "timestep too small" at the first rising edge
+under the sign-off's 2e-4. The pulse is the ACC width in the read cycle at 40 ns, the worst of the
+16 cycles is compared as well, and TX is its highest level above VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Segments
+     - Pulse, kit card
+     - Pulse, NQS reference
+     - Difference, worst cycle
+     - TX above VDD, kit and reference
+   * - ss, 1.08 V, 70 C
+     - 7 (drawn)
+     - 5.037 ns
+     - 5.034 ns
+     - -0.26%
+     - 26.2, 25.4 mV
+   * - ss, 1.08 V, 70 C
+     - 14
+     - 5.344 ns
+     - 5.348 ns
+     - +0.32%
+     - 25.4, 25.3 mV
+   * - ss, 1.08 V, 70 C
+     - 28
+     - 5.997 ns
+     - 6.005 ns
+     - +0.25%
+     - 25.4, 25.3 mV
+   * - ff, 1.32 V, 0 C
+     - 7 (drawn)
+     - 2.477 ns
+     - 2.464 ns
+     - -0.53%
+     - 32.3, 29.5 mV
+   * - ff, 1.32 V, 0 C
+     - 14
+     - 2.623 ns
+     - 2.613 ns
+     - -0.37%
+     - 29.4, 29.3 mV
+   * - ff, 1.32 V, 0 C
+     - 28
+     - 2.949 ns
+     - 2.940 ns
+     - -0.38%
+     - 29.4, 29.3 mV
+
+The two cards agree within 0.53% at every split, against the 3% that the check allows, and TX
+stays within 50 mV of VDD under both. The pulse grows with the split under either card, because
+each short device adds the halo implants of its own two ends, so the spread with the segment count
+is the devices' own and not a quasi-static artefact. The drawn seven segments are the design.
 
 Power
 -----
@@ -497,26 +572,102 @@ Model
 -----
 
 The model (``coorbit/model.py``) gives read access and bit-failure probability against supply from
-parameters that the model bench measures at each corner on transistors. A read discharges RBL
-through the cell's read stack until the skewed inverter switches, and the rest of the access is
-periphery delay:
+parameters that the model bench measures at each corner on transistors. A read raises RWL,
+discharges RBL through the cell's read stack until the skewed inverter switches, and passes the
+sense stage's output through the open output latch to DOUT. The access is the sum of those
+stages, each taken from a block run of the model bench at the same corner and supply:
 
 .. math::
 
-   t_{acc} = t_p + \frac{C_{RBL}\,\Delta V}{I_{read}}, \qquad
-   t_p = t_{p,tt}\,\frac{V_{DD} / I_{read}}{V_{DD,tt} / I_{read,tt}}
+   t_{acc} = t_{row} + \frac{C_{RBL}\,\Delta V}{I_{read}} + t_{out}, \qquad
+   t_{row} = t_{CLK \to RWL} + \int \left[ u(t - t_{50}) - \frac{I(V_{RWL}(t))}{I(V_{DD})} \right] dt
 
-ΔV is the sense stage's switching distance below VDD, from a DC sweep of ``coorbit_sense``.
-I_read is the current of one extracted cell storing 1, averaged over that swing as the bitline
-sees it (the swing divided by the integral of dV / I), so that C_RBL ΔV / I_read is the discharge
-time of a fixed capacitance. C_RBL is the charge that RBL0 of the extracted array, with the
-column's precharge device and sense stage, gives off when it is stepped down by ΔV through
-1 kOhm, divided by ΔV. The neighbouring bitlines are held at VDD, so their coupling counts in
-full. The only fitted constant is t_p at tt, 0.864 ns, which was the model bench's transistor read
-at tt (1.033 ns) less the bitline term there (0.169 ns) before the periphery carried estimated
-wire. With the wire the transistors read 1.098 ns at tt, so the constant is an earlier run's
-figure and the model now misses tt by 5.9%. A model whose periphery terms come from block
-simulations of the same run is not built yet.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Term
+     - Block run
+   * - t_CLK→RWL
+     - Clock edge to the selected RWL at half supply (t_50), on the control block and the decoder
+       (``benches/model/row.sp``) with the macro benches' clock pin (1 kOhm, 10 fF), the enables'
+       gate and wire loads, and row 1 loaded by its 16 extracted cells storing 1.
+   * - Rise term
+     - The delay that RWL's rise adds to the discharge. The cell's current follows the wordline as
+       I(V_RWL) / I(VDD), from a DC sweep of one extracted cell with RBL at VDD, and is integrated
+       over the row bench's RWL waveform from the clock edge to its peak.
+   * - ΔV
+     - The sense stage's switching distance below VDD, from a DC sweep of ``coorbit_sense``.
+   * - I_read
+     - The current of one extracted cell storing 1, averaged over that swing as the bitline sees it
+       (the swing divided by the integral of dV / I), so that C_RBL ΔV / I_read is the discharge
+       time of a fixed capacitance.
+   * - C_RBL
+     - The charge that RBL0 of the extracted array, with the column's precharge device and sense
+       stage, gives off when it is stepped down by ΔV through 1 kOhm, divided by ΔV. The
+       neighbouring bitlines are held at VDD, so their coupling counts in full.
+   * - t_out
+     - RBL at VDD − ΔV to DOUT at half supply, with 20 fF on DOUT and the output latch open, on
+       ``coorbit_sense`` alone with RBL falling from VDD at the slope I_read / C_RBL
+       (``benches/model/sense_out.sp``).
+
+Nothing is fitted. The bench computes the model's access before it waits for the transistor read,
+the decks take their slope and trip level from the run (they have no value of their own), and
+``tests/test_model.py`` fails if the model module holds a delay, current or supply constant.
+The figures below come from ``signoff sim signoff/coorbit.toml model`` at each corner on this
+revision, and the model bench of the clean-clone CI run gave the same figures (Simulation time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_CLK→RWL
+     - Rise term
+     - C_RBL ΔV / I_read
+     - t_out
+     - Model access
+     - Transistor access
+     - Error (at most 15%)
+   * - tt, 1.2 V, 27 C
+     - 0.502 ns
+     - 0.085 ns
+     - 0.170 ns
+     - 0.292 ns
+     - 1.048 ns
+     - 1.098 ns
+     - 4.6%
+   * - ss, 1.08 V, 0 C
+     - 0.774 ns
+     - 0.157 ns
+     - 0.292 ns
+     - 0.493 ns
+     - 1.717 ns
+     - 1.818 ns
+     - 5.5%
+   * - ff, 1.32 V, 70 C
+     - 0.358 ns
+     - 0.049 ns
+     - 0.113 ns
+     - 0.207 ns
+     - 0.727 ns
+     - 0.753 ns
+     - 3.5%
+   * - sf, 1.08 V, 0 C
+     - 0.613 ns
+     - 0.108 ns
+     - 0.232 ns
+     - 0.391 ns
+     - 1.344 ns
+     - 1.415 ns
+     - 5.0%
+   * - fs, 1.08 V, 70 C
+     - 0.634 ns
+     - 0.108 ns
+     - 0.219 ns
+     - 0.381 ns
+     - 1.342 ns
+     - 1.393 ns
+     - 3.7%
 
 .. list-table::
    :header-rows: 1
@@ -525,67 +676,51 @@ simulations of the same run is not built yet.
      - I_read
      - C_RBL
      - ΔV
-     - t_p
-     - Model access
-     - Transistor access
-     - Error (at most 15%)
    * - tt, 1.2 V, 27 C
      - 66.3 uA
      - 23.4 fF
      - 480.5 mV
-     - 0.864 ns
-     - 1.033 ns
-     - 1.098 ns
-     - 5.9%
    * - ss, 1.08 V, 0 C
      - 36.8 uA
      - 23.0 fF
      - 467.3 mV
-     - 1.400 ns
-     - 1.692 ns
-     - 1.818 ns
-     - 6.9%
    * - ff, 1.32 V, 70 C
      - 97.6 uA
      - 23.0 fF
      - 477.0 mV
-     - 0.646 ns
-     - 0.758 ns
-     - 0.753 ns
-     - 0.6%
    * - sf, 1.08 V, 0 C
      - 41.3 uA
      - 23.2 fF
      - 412.8 mV
-     - 1.248 ns
-     - 1.480 ns
-     - 1.415 ns
-     - 4.6%
    * - fs, 1.08 V, 70 C
      - 49.9 uA
      - 23.4 fF
      - 465.6 mV
-     - 1.033 ns
-     - 1.251 ns
-     - 1.393 ns
-     - 10.2%
+
+The model is 3.5 to 5.5% fast at every corner, inside the 15% of the specification and above the
+project's aim of 5% at ss and sf. Behind the drawn column the sense stage loads RBL most near its
+switching point, so the bitline reaches the trip level later and more slowly than C ΔV / I and
+the linear ramp of t_out assume (Design notes, Access model from block runs).
 
 The transistor access comes from a short read of the whole macro (``benches/model_read.sp``: two
 words, 0x0000 and 0xFFFF, set at the operating point, then read, read and read again, so every bit
 rises once and falls once), clock edge to the last DOUT crossing of half the supply, extracted
-array with the schematic periphery and its estimated wire. The figures at all five corners come
-from the model bench in the eight-core clean-clone CI run of this revision, where no macro read
-printed an operating-point warning. With its words preset instead of written and the 1 us maximum
-step, the macro read moved by -0.9%, +0.1%, -1.8%, -0.3% and -1.7% at tt, ss, ff, sf and fs against
-the last two-core run (1.108, 1.816, 0.767, 1.419 and 1.417 ns). The
-largest error is at fs, where scaling the typical periphery delay by I_read no longer covers the
-periphery's wire.
+array with the schematic periphery and its estimated wire. The rising bits, which follow a
+discharged bitline, set it at every corner.
+
+With the planted read-stack fault (``read_stack_narrow.patch``, the stack at 0.15 um in the
+schematic and the layout), the model bench at ss, 1.08 V, 0 C on a patched copy gave a model
+access of 1.919 ns against 2.005 ns on the transistors (4.3%). The model moved by 0.202 ns and
+the transistors by 0.187 ns: I_read fell from 36.8 to 18.0 uA and C_RBL from 23.0 to 19.0 fF,
+so the bitline term rose from 0.292 to 0.493 ns, while the lighter wordline cut the rise term
+from 0.157 to 0.105 ns.
 
 .. figure:: model_access.png
 
-   Model access against supply at each corner (lines) and the transistor read at each corner's own
-   supply (dots), drawn by ``python3 -m coorbit.model_plot`` from the model bench runs above. I_read and ΔV are measured at every supply of the curve,
-   and C_RBL at the corner's supply.
+   Model access against supply at each corner (lines, block runs at 1.08, 1.2 and 1.32 V) and
+   the transistor read at each corner's own supply (dots), drawn by ``python3 -m
+   coorbit.model_plot`` from the model bench runs above. Every term is measured at each supply of
+   the curve but C_RBL, which is measured at the corner's supply.
 
 Bit-failure probability
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -705,6 +840,14 @@ or 0.5 ns after a rising edge. The bench injects each fault of ``tests/cases/bis
 and compares pass and fail_addr with a plain March C- written out in the bench over its own copy of
 the faulty memory. Every case runs at t_acc of 1.7 ns and of 6 ns.
 
+The behavioural macro also logs every access: the clock edge, A, WE, DIN and the DOUT that the
+read returns. The bench compares each run's log, in order, with the list of operations that March
+C- and the five backgrounds define, so an element run in the wrong order or direction, a wrong
+background or a missing or extra access fails the run even where pass and fail_addr come out right.
+A log alone cannot see reads that are issued but never compared, so at 6 ns the bench also runs
+one case for each of the 400 reads of a run, in which the macro inverts one DOUT bit (the read's
+number modulo 16) on that read only. Each such case must fail with that read's address.
+
 .. list-table::
    :header-rows: 1
 
@@ -727,12 +870,33 @@ the faulty memory. Every case runs at t_acc of 1.7 ns and of 6 ns.
    * - Listed misses: data retention and read-disturb faults
      - 4
 
-The bench counts 0 failures over 162 cases (81 at each access time). The four listed misses are
-run and reported but not counted, because March C- cannot find them: a cell that loses a stored 1
+The bench ran 562 cases: the 81 fault cases at each access time and the 400 read injections at
+6 ns. 554 passed, 0 failed and 8 are listed misses (the same four at each access time), and the
+operation logs of all 564 runs matched March C-. The listed misses are run and reported but not counted, because March C- cannot find
+them: a cell that loses a stored 1
 after 1,000 cycles is never left that long between a write and a read, and a read that flips the
 cell after returning the right value is always followed by a write. The ``bist_reset`` test drives
 every input at X or random values through reset and finds no unknown or floating output over 392
 samples after reset.
+
+Three one-line slips of the controller are kept as deliberate test bugs in ``tests/faults/``, and
+``tests/test_bist.py`` applies each to a copy and runs the bench there, which must fail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Seen by
+   * - The reads of the last up(r0) are never compared (``bist_slip_last_read.patch``)
+     - The read injections: exactly the 16 reads of up(r0) in each background fail. The log
+       and the fault cases do not change.
+   * - down(r1,w0) runs upward (``bist_slip_down_order.patch``)
+     - The operation log of every run
+   * - 0x3333 and 0x0F0F are both 0x5555 (``bist_slip_backgrounds.patch``)
+     - The operation log of every run
+
+None of the three is a listed miss. Before the log and the injections, each of them passed the
+bench's 162 cases with 0 failures.
 
 Implementation
 ~~~~~~~~~~~~~~
@@ -1146,7 +1310,7 @@ every crossing and every row held, so no new project row was needed.
 
 At ss and 70 C the access pulse reached 5.04 ns and WREN 5.23 ns in the control block's own
 bench, and PRE_B fell 6.85 ns after the rising edge. The first access after an idle clock is
-longer (5.62 ns in ``ctrl_timing``), which sets the minimum clock high time of 7.42 ns in the
+longer (5.62 ns in ``ctrl_timing``), which sets the minimum clock high time of 7.44 ns in the
 Timing table. At 50 MHz the high time is 10 ns. The block and write-ability rows were run again
 for the periphery with its estimated wire and the resized drivers and timer. The SNM rows come
 from the first crossing runs, since the cell has not changed.
@@ -1183,9 +1347,8 @@ six-core clean-clone CI run (Simulation time), and every fault was caught.
      - ``read_current``, on the ``cell_read`` bench, which runs the model bench's own
        read-current decks alone
      - I_read 17.98 uA at ss against 20 uA (20.98 at sf, 25.84 at fs, 33.13 at tt and 47.22 at
-       ff). In an earlier run of the whole model bench at ss on the patched copy, before the
-       periphery carried wire, the model's access moved from 1.69 to 3.36 ns and the transistors'
-       from 1.70 to 1.91 ns.
+       ff). The whole model bench at ss on the patched copy, outside CI: model access 1.717 to
+       1.919 ns, transistors 1.818 to 2.005 ns, 4.3% apart (Model).
    * - ``decoder_shared_row`` (``decoder_shared_row.patch``)
      - Row 5's select on the wrong predecode line, so two addresses share a row.
      - ``decoder_select``

@@ -684,3 +684,62 @@ from the changes. The checkerboard
 runs still take 147 of 217 core-minutes; the measured ways to cut their points stop them after the
 stay (Looser tolerances stop after the stay, above), so the aims of 100 minutes on two cores and
 30 minutes on eight stay missed.
+
+Access model from block runs
+----------------------------
+
+The first model scaled one periphery delay, taken from a transistor read at tt, by the cell's read
+current. It missed tt by 5.9% once the periphery carried wire, and it moved 1.67 ns at ss with the
+read stack narrowed where the transistors moved 0.21 ns. The model now sums a clock-to-wordline
+delay, a wordline rise term, the bitline's C ΔV / I and a sense-to-DOUT delay, each from a block
+run of the model bench at the same corner and supply (Datasheet, Model).
+
+The row bench first loaded RWL1 with the decoder bench's lumped 71.5 fF (32 read-stack gates at
+49 fF and the array's 22.5 fF of wire). Against the access bench's inner nodes at tt, RDEN rose at
+the same time (301 against 302 ps after the clock), but RWL1 crossed half supply 67 ps late and
+took 196 against 137 ps from 50 to 90%. The stack's gates do not draw their full-inversion charge
+while their sources float, so row 1 is now loaded by its 16 extracted cells storing 1 with RBL at
+VDD. The extracted cell already carries 1.27 fF of the row's wire, so a second try that added the
+array's whole 22.5 fF still came out 42 ps late. With the 2.3 fF that the drawn array adds beyond
+its 16 cells, RWL1 crosses half supply at 502 ps against 498 ps in the macro.
+
+At 1.32 V the row bench's access pulse ends before its 9 ns stop, so the wordline had fallen
+again and the rise term refused a wordline that "has not settled". The term now takes the
+waveform from the clock edge to the wordline's peak.
+
+The bitline run integrated the step's current with ``meas integ`` on 5 ps steps, which took 57 s
+at ss on the extracted array. With the step left to the truncation error the same measure read
+11.60 fC against 10.76 fC, 8% high, so the charge is now integrated by a current-controlled source
+on a 1 pF meter, whose node the truncation error controls: 10.763 fC in 11.6 s.
+
+The model is 3.5 to 5.5% fast at every corner (ss the largest). Two parts of the shortfall were
+measured at tt on the extracted array's column 0 with its precharge and sense stage. With RWL
+stepped in 20 ps, RBL reached the trip level 193 ps after RWL's half-supply point against the
+170 ps that C ΔV / I gives, and DOUT followed 314 ps after the trip, where the sense stage alone
+on a linear ramp at I_read / C_RBL takes 292 ps. The slope at the trip behind the drawn column is
+2.64 V/ns against the 2.83 V/ns average, because the sense input draws most of its charge near its
+switching point. Driving the sense stage with I_read into C_RBL less its own input charge
+(2.5 fF) gave 302 ps, so it was not taken up. The terms stay as the model's equation defines
+them, with the shortfall recorded here.
+
+Timer chain under a non-quasi-static card
+-----------------------------------------
+
+The check of the timer chain against the kit's non-quasi-static build of its model stopped with
+"timestep too small" at the first rising edge (20.31 ns) under the sign-off's Gear at 2e-4 with
+swnqs at 4 or 5, while swnqs from 1 to 3 ran through. At a relative tolerance of 1e-4 every card
+runs, so the check runs all three of its cards there. The tighter tolerance lengthens the kit
+card's pulse by 0.2% (5.027 to 5.037 ns at ss, 1.08 V, 70 C). Under that setting the seven drawn
+segments agree with the reference within 0.53% at both corners, and so do 14 and 28 segments
+(Datasheet, Timing), so the chain was not split further.
+
+Interface timing on the extracted cell
+--------------------------------------
+
+``ctrl_timing`` placed 16 schematic cells in its column with the extracted array's bitline wire
+as capacitors. With the extracted cell each cell carries its own share of that wire (0.936 fF of
+RBL a cell, 14.97 fF over 16 against the column's 14.8 fF), so the column deck now takes the
+cells' share off each line's capacitor, with a 1 aF floor, and the schematic cell keeps the old
+loads. Every figure moved by 0.04 ns or less against the schematic cell. ``column_block`` still
+adds the column's whole wire on top of 16 extracted cells, which carry about 15.0, 10.9 and
+14.7 fF of RBL, WBL and WBLB wire, so its figures are pessimistic (listed in ``signoff/pending``).

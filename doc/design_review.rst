@@ -164,11 +164,10 @@ Review of the signed-off macro
 The signed-off macro was read in full and run: a clean clone's CI, the access bench with its inner
 nodes written out, the control block at four corners with the timer's long device split into
 short ones, the solver settings under ngspice's rusage, and the controller against one-line slips.
-The rows below are fixed. The review's other findings, on the model's fitted periphery delay, the
-self-test bench's judgement of pass and fail_addr alone, and the periphery's share of the
-retention power, are not fixed yet. The access timer's long device is now seven 1 um devices in
-series, which keeps TX within 32 mV of VDD, but its pulse still moves with the split (Design
-notes, Access timer past its rails), so that finding stays open too.
+The rows below are fixed. The findings on the model's fitted periphery delay, the self-test
+bench's judgement of pass and fail_addr alone and the access timer's long device are fixed in
+Review of the model, the access timer and the self-test bench, below. The periphery's share of
+the retention power is not fixed yet.
 
 .. list-table::
    :header-rows: 1
@@ -304,4 +303,59 @@ with the 110 minutes that a slower machine needs but still over its aim of 100.
        edges of the generated clock, and a stand-in macro gives known power, energy and standby
        currents, fails windows that disagree by more than 5%, and counts DOUT changed in
        retention and words lost.
+
+Review of the model, the access timer and the self-test bench
+-------------------------------------------------------------
+
+Four findings of the review of the signed-off macro, and one correction to its timer test, were
+fixed with runs of their own: the model bench at every corner and on a copy with the read-stack
+fault, the control block under the kit's card and under a non-quasi-static reference card at two
+corners, the interface timing rerun on the extracted cell, and the self-test bench against three
+one-line slips of the controller.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - The self-test bench judges only pass and fail_addr, so three one-line slips of the
+       controller (the last up(r0)'s reads never compared, down(r1,w0) run upward, 0x3333 and
+       0x0F0F both 0x5555) each give 0 failures over 81 cases at both access times.
+     - serious
+     - The behavioural macro logs every access (edge, A, WE, DIN and the DOUT returned), and the
+       bench compares each run's log in order with the operations that March C- and its
+       backgrounds define. A difference fails the run.
+     - ``bist``, and ``tests/test_bist.py``, which applies each slip (``tests/faults/bist_slip_*``)
+       to a copy and runs the bench there: the order and background slips fail every run's log.
+   * - A log cannot see reads that are issued but never compared: with the last up(r0)'s reads
+       unchecked, the log, pass and fail_addr all stay right.
+     - serious
+     - One case for each of the 400 reads of a run at 6 ns, in which the macro inverts one DOUT
+       bit on that read alone. Each must fail with that read's address.
+     - ``bist`` (400 of 400 caught on the controller), and the last-read slip, which fails
+       exactly the 16 reads of up(r0) in each background.
+   * - The model types in its typical periphery delay (0.864 ns) and read current from an
+       earlier run and scales the delay by the cell's read current, so tt is off by 5.8%, sf by
+       11.4%, and with the read stack narrowed at ss the model moves 1.67 ns where the
+       transistors move 0.21 ns.
+     - serious
+     - t_acc = t_row + C_RBL ΔV / I_read + t_out, with t_row from a row bench of the control
+       block and the decoder (clock to RWL at half supply, and a rise term from RWL's waveform and
+       the cell's current against RWL) and t_out from the sense stage driven at I_read / C_RBL,
+       each at the corner's own supply in the same run. The module holds no figure of its own.
+     - ``model_access_agreement``: 3.5 to 5.5% at the five corners (Datasheet, Model), and
+       ``tests/test_model.py``. With the read-stack fault at ss the model moved 0.202 ns and the
+       transistors 0.187 ns, 4.3% apart.
+   * - The timer's single 7 um discharge device is a charge-partition artefact of the
+       quasi-static model (TX up to 0.56 V above VDD), and the split test that was asked for (N
+       against 2N segments within 3%) cannot pass, because each segment adds the halo implants of
+       its own two ends.
+     - serious
+     - The drawn chain of seven 1 um devices is the design. The check runs it under the kit's
+       card and under a reference card: the kit's lv NMOS card at rfmode = 0 on the kit's NQS
+       build of the same model with swnqs = 5, typed out at run time from the kit into the run
+       folder (``coorbit/nqs_check.py``).
+     - ``make nqs`` at ss, 1.08 V, 70 C and ff, 1.32 V, 0 C: ACC 5.037 against 5.034 ns (0.08%)
+       and 2.477 against 2.464 ns (0.50%), TX at most 26 and 32 mV above VDD under either card.
+       The interface timing was run again on the extracted cell at ss, 0 and 70 C and ff, 0 and
+       70 C: minimum clock high 6.55 and 7.44 ns at ss, highest frequency 101 MHz at ss, 70 C.
 

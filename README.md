@@ -54,10 +54,10 @@ extracted cell, and the last column names the run. Rows marked pending are liste
 | Array read, RWL to the sense switching point (project row) | at most 0.6 ns | 0.261 ns | 0.420 ns (ss) | extracted array | met |
 | LU.b, largest distance from N+ to a substrate tie (project row) | at most 20 um | 3.256 um | | drawn array | met |
 | Wide-line spacing violations, Metal1 to TopMetal2 (project row) | 0 | 0 | | drawn array | met |
-| Model read access against the transistors | within 15% | 5.9% | 10.2% (fs) | model against extracted array | met |
+| Model read access against the transistors, every term from a block run, nothing fitted | within 15% | 4.6% | 5.5% (ss) | model against extracted array | met |
 | Read current of one cell over the sense swing (project row) | at least 20 uA | 66.3 uA | 36.8 uA (ss) | extracted cell | met |
 | Retention bit-failure probability at 0.7 V, stretch | below 1e-6 a bit | 1.3e-689 | 8.2e-260 (fs) | model | met (stretch) |
-| March C- bench, cases where pass or fail_addr is wrong | 0 | 0 of 162 | | RTL against the macro's behavioural model | met |
+| March C- bench, failed cases: pass or fail_addr wrong, operation log unlike March C-, or a read injection not caught | 0 | 0 of 562 (554 passed, 8 listed misses) | | RTL against the macro's behavioural model | met |
 | March C- reset test, unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
 | Controller setup slack at 50 MHz, slow and fast, 5% derate | at least 0 ns | | +2.168 ns (slow) | routed controller | met |
 | Controller hold slack, slow and fast, 5% derate | at least 0 ns | | +0.128 ns (fast) | routed controller | met |
@@ -139,8 +139,9 @@ is signed off. A run with an item of `signoff/pending` still failing ends in SIG
 | `make macro` | Builds the netlists and the layout, runs the whole macro at the typical corner and plots CLK, RWL0, RBL0, LAT and DOUT0 to `doc/function_tt.png`. |
 | `make model` | Runs the model bench at the five corners at once (about 3 minutes) and draws `doc/model_access.png` and `doc/model_failure.png`. |
 | `make stability` | Runs 100 mismatch samples of each margin at every corner and draws `doc/butterfly.png`. |
+| `make nqs` | Runs the timer chain's NQS check: the `ctrl_block` stimulus with the seven chain devices on the kit's lv NMOS card, on the same card typed out at run time onto the kit's NQS build with swnqs = 5, and on that build with NQS off as a control, at ss, 1.08 V, 70 C and ff, 1.32 V, 0 C. It prints the ACC pulse and the TX peak above VDD under each card and PASS or FAIL for each bound (about 2 minutes). `python3 -m coorbit.nqs_check --segments 7,14,28` adds splits of the same total length. |
 | `make cosim` | Runs the March C- controller in Icarus against the transistor macro in ngspice through d_cosim, for one background at tt (outside CI, more than an hour). |
-| `signoff sim signoff/coorbit.toml ctrl_timing --corner ss` | Measures setup, hold, clock high and low times and the output hold for the datasheet (about 8 minutes a corner). |
+| `signoff sim signoff/coorbit.toml ctrl_timing --corner ss` | Measures setup, hold, clock high and low times and the output hold for the datasheet on the extracted cell (about 13 minutes a corner; `--schematic` takes the schematic cell). |
 | `signoff sim signoff/coorbit.toml split --corner tt,ff` | Runs the checkerboard run with each periphery block group on a supply of its own, for the power and standby splits of the datasheet (about 35 minutes a corner, outside CI). |
 | `signoff sim signoff/coorbit.toml BENCH --corner tt` | Runs one bench at one corner while designing. |
 
@@ -152,7 +153,7 @@ Icarus benches stop at a watchdog on clock cycles, and ngspice stops each interf
 |---|---|
 | `cells/` | One hand-written subcircuit a file. `coorbit_array.sp` and `coorbit_macro.sp` are typed out by `cells/gen_netlists.py`. |
 | `layout/` | The layout script of the cell and the array, and the project's own LU.b and wide-line spacing check. |
-| `benches/` | ngspice benches. The whole-macro benches and the model's macro read are typed out by `benches/gen_benches.py`. The cell benches, `array_read.sp`, `benches/blocks/`, `benches/timing/` and the sweep decks in `benches/sweeps/` are hand-written. `benches/bist/` holds the controller's SystemVerilog benches and the macro's behavioural model, and `benches/cosim/` the co-simulation of the controller with the transistor macro. |
+| `benches/` | ngspice benches. The whole-macro benches and the model's macro read are typed out by `benches/gen_benches.py`. The cell benches, `array_read.sp`, `benches/blocks/`, `benches/timing/` and the sweep decks in `benches/sweeps/` are hand-written, and `benches/model/` holds the decks of the model's row and sense-output runs. `benches/bist/` holds the controller's SystemVerilog benches and the macro's behavioural model, and `benches/cosim/` the co-simulation of the controller with the transistor macro. |
 | `coorbit/` | The butterfly SNM measurement, the model and its bench, the controller's bench runner, the interface timing bench, the sizing sweeps, the stability table and the datasheet plots. |
 | `rtl/` | The March C- self-test controller. |
 | `flow/` | The OpenROAD flow script and settings of the controller. |
