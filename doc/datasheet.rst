@@ -1332,7 +1332,7 @@ Planted faults
 Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the
 project, rebuilding what it changes, and then reruns the row that must fail. Every patch begins
 by saying that it is a deliberate test bug. The figures come from the fault runs of the
-six-core clean-clone CI run (Simulation time), and every fault was caught.
+eight-core clean-clone CI run of this revision (Simulation time), and every fault was caught.
 
 .. list-table::
    :header-rows: 1
@@ -1360,8 +1360,9 @@ six-core clean-clone CI run (Simulation time), and every fault was caught.
    * - ``fault_logic`` (``bist_wrong_polarity.patch``)
      - The reads of up(r1, w0) expect the background instead of its inverse.
      - ``bist_bench``
-     - 100 failures: 50 of the 81 cases at each access time, the fault-free macro among them,
-       because the controller then fails a good macro at address 0.
+     - 460 failures of 562 cases: 50 of the 81 fault cases at each access time, the fault-free
+       macro among them, because the controller then fails a good macro at address 0, and 360 of
+       the 400 read injections.
 
 Simulation time
 ---------------
@@ -1391,12 +1392,13 @@ the drawn array where they do not use it (Design notes, Words set at the operati
 Two smaller runs beside the macro).
 
 The table gives each bench's active cycles (clock cycles with the macro switching) and runs, and
-its core-minutes in clean-clone runs of the revision before this one (``2862929``) and of this
+its core-minutes in clean-clone runs of the revision before this one (``086d847``) and of this
 one, on eight cores and pinned to two (``taskset -c 0,1 bash .ci/run``, nothing else on the
 machine), from the start and end times of each run's log. The model bench runs its macro read
 beside its small runs as a second process, so its figure is the time from its start to its end.
-Figures of the runs of the eight-core column of the revision before come from the commit before it
-(``1797626``), which set Q and QB of each cell by ``.ic``.
+The eight-core figures of this revision come from commit ``7b67ef1``, whose runs in CI are the
+same as this revision's: the later commits add the timer check and the interface timing, which CI
+does not run, their unit tests, and a model deck typed from a template with the same lines.
 
 .. list-table::
    :header-rows: 1
@@ -1411,80 +1413,104 @@ Figures of the runs of the eight-core column of the revision before come from th
    * - ``checkerboard``, with the retention stay, standby windows and power
      - 69, 69
      - 5, 5
-     - 155.0
-     - 148.0
      - 147.2
      - 147.0
+     - 171.9
+     - 139.8
    * - ``function``
      - 32, 32
      - 1, 1
-     - 15.9
-     - 17.8
      - 13.8
      - 13.5
+     - 16.6
+     - 14.8
    * - ``model``
-     - 5 and 159 DC runs, then 3 and 159
+     - 3 and 159 DC runs, then 3 and 168 runs: 159 DC, and at 1.08, 1.2 and 1.32 V a row
+       transient of one read, a sense-output ramp and a wordline sweep
      - 5, 5
-     - 23.0
-     - 24.4
      - 11.6
      - 16.2
+     - 11.3
+     - 15.0
    * - ``access``
-     - 8, then 6
+     - 6, 6
      - 2, 2
-     - 12.1
-     - 7.8
      - 6.3
      - 7.3
+     - 8.7
+     - 6.0
    * - ``decoder_block``, and its fault
      - 32, block alone
      - 5 and 1, 5 and 1
-     - 9.7
-     - 10.7
      - 11.3
      - 8.3
+     - 12.5
+     - 9.6
    * - ``array_read`` (``signoff/coorbit_array.toml``)
      - one read
      - 3, 3
-     - 7.1
-     - 6.8
      - 3.0
      - 5.3
+     - 4.5
+     - 5.5
    * - ``write_margin`` and ``write_ability``
      - DC
      - 800, 800
-     - 8.9
-     - 10.1
      - 8.8
      - 7.3
+     - 9.9
+     - 8.2
    * - ``read_snm`` and ``hold_snm``
      - DC
      - 1,005, 1,005
-     - 7.6
-     - 8.1
      - 8.7
      - 9.0
-   * - ``bist_flow``, ``bist``, ``bist_reset`` and the logic fault
+     - 9.9
+     - 7.7
+   * - ``bist_flow``, ``bist``, ``bist_reset`` and the logic fault; ``bist`` now runs 562 cases
+       against 162
      - logic
      - 4, 4
-     - 2.1
-     - 2.8
      - 3.0
      - 3.2
+     - 3.5
+     - 3.9
    * - ``cell_read`` and the circuit fault
      - DC
      - 10, 10
+     - 0.2
      - 0.1
      - 0.2
      - 0.2
-     - 0.1
    * - Sum of the rows
      -
      -
-     - 242
-     - 237
      - 214
      - 217
+     - 249
+     - 211
+
+Benches outside CI, run while designing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Active cycles a run
+     - Runs
+     - Time
+   * - ``nqs_check`` (``make nqs``)
+     - 16, the control block's own stimulus, under three cards
+     - 2 corners
+     - 30 to 52 s of ngspice a card, about 65 s a corner on two threads
+   * - ``ctrl_timing``
+     - a bisection of 8 steps an edge, 139 runs a corner
+     - 4 corners
+     - 12 to 13 minutes a corner on two threads
+   * - The model bench's row and sense-output runs (inside ``model``)
+     - 1 read, and one ramp
+     - 3 each a corner
+     - 5 to 7 s and under 1 s
 
 Before and after, each run is counted from its log, and the decoder, logic and circuit faults
 from their own runs inside the fault stage, so the columns before differ by up to 2 core-minutes a
@@ -1492,20 +1518,25 @@ row from the table of the revision before, which counted the faults' whole stage
 ``array_read`` row belongs to ``signoff/coorbit_array.toml``, which runs beside the other
 configuration for its first minutes.
 
-The eight-core run of this revision took 32 minutes 41 s (1,961 s) from the start of ``.ci/run``
-to its end and ended SIGNOFF PASS on both configurations. The two-core run (``taskset -c 0,1 bash
-.ci/run`` in a clean clone with an empty HOME, nothing else on the machine) took 108 minutes 46 s
-(6,526 s) and ended SIGNOFF PASS on both: 6,406 s for the spec check of ``signoff/coorbit.toml``
-and 86 s for its planted faults. It ends inside the 110 minutes that keep a slower two-core
-machine within CI's limit of 120, by 74 s. Both aims are still missed, 100 minutes on two cores
-and 30 minutes on eight, so ``ci_time`` stays in ``signoff/pending`` with these figures.
+The eight-core run of ``7b67ef1`` took 38 minutes 27 s (2,307 s) from the start of ``.ci/run`` to
+its end and ended SIGNOFF PASS on both configurations. The two-core run of this revision
+(``taskset -c 0,1 bash .ci/run`` in a clean clone with an empty HOME, nothing else on the machine)
+took 105 minutes 39 s (6,339 s) and ended SIGNOFF PASS on both: 6,191 s for the spec check of
+``signoff/coorbit.toml`` and 101 s for its planted faults. It ends inside the 110 minutes that keep a slower two-core
+machine within CI's limit of 120, by 4 minutes 21 s, against 108 minutes 46 s for the revision
+before. Both aims are still missed,
+100 minutes on two cores and 30 minutes on eight, so ``ci_time`` stays in ``signoff/pending``
+with these figures.
 
-The five checkerboard runs take 147 of the 217 core-minutes of the two-core run: 1,605 to 1,933 s
-each, about 25 s a cycle, two at a time for the first 88 minutes. The same run at ss took 1,886 s
-in the run before and 1,933 s here, although this revision's operating point is about 50 s
-shorter, so one run's time moves by a few percent with the machine. The cuts of this revision
-(the operating point, the preset words, the array read's sweep and the model bench's small runs)
-saved about 20 core-minutes on two cores. The looser tolerances that would cut the checkerboard
-runs' points stop them after the stay (Design notes, Looser tolerances stop after the stay), and
-an input stage that holds AQ and DQ until the rising edge, which would move the low phase's
-switching into the access, was not tried.
+The checkerboard runs did not change in this revision, and their eight-core figure moves with the
+machine: 147.2 core-minutes in the eight-core run of ``086d847``, 164.5 in that of ``0dbf3ca``
+and 171.9 here. The model bench's bitline run now integrates its charge on a meter and lets the
+truncation error set its step (11.6 s against 57 s at ss, Design notes, Access model from block
+runs), which pays for its nine new block runs, and the self-test bench's 400 read injections add
+about 10 s of Icarus a run.
+
+The five checkerboard runs take 139.8 of the 211 core-minutes of the two-core run, about 25 s a
+cycle, two at a time for most of the run. The looser tolerances that would cut their points stop
+them after the stay (Design notes, Looser tolerances stop after the stay), and an input stage that
+holds AQ and DQ until the rising edge, which would move the low phase's switching into the access,
+was not tried.

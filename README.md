@@ -73,8 +73,9 @@ checked. The typical access comes from `signoff sim signoff/coorbit.toml access 
 row's supply; those cell runs predate this revision's solver setting, under which every worst cell
 figure repeated to the digit. Read SNM equals hold SNM at the same supply, because the read stack
 never touches the storage node. Each of the four planted faults fails its row in that run. The
-one open item in `signoff/pending` is the project's aim for the CI time (Simulation time in the
-datasheet).
+open items in `signoff/pending` are the project's aims for the CI time (Simulation time in the
+datasheet) and for the model's agreement (5%, missed at ss and sf), and the column block bench,
+which counts the bitline wire twice on extracted cells.
 
 ## Using the macro
 
