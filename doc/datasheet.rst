@@ -217,7 +217,9 @@ same model with swnqs = 5, typed out from the kit into the run folder at run tim
 that build with swnqs = 0, must repeat the kit's pulse. Every card runs at a relative tolerance of
 1e-4, because the non-quasi-static build stops with "timestep too small" at the first rising edge
 under the sign-off's 2e-4. The pulse is the ACC width in the read cycle at 40 ns, the worst of the
-16 cycles is compared as well, and TX is its highest level above VDD.
+16 cycles is compared as well, and TX is its highest level above VDD. The table comes from
+``python3 -m coorbit.nqs_check --segments 7,14,28`` on this revision, with the control block's
+schematic and its estimated wire.
 
 .. list-table::
    :header-rows: 1

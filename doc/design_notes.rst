@@ -695,7 +695,8 @@ delay, a wordline rise term, the bitline's C ΔV / I and a sense-to-DOUT delay, 
 run of the model bench at the same corner and supply (Datasheet, Model).
 
 The row bench first loaded RWL1 with the decoder bench's lumped 71.5 fF (32 read-stack gates at
-49 fF and the array's 22.5 fF of wire). Against the access bench's inner nodes at tt, RDEN rose at
+49 fF and the array's 22.5 fF of wire). Against the model's macro read at tt, run by hand with
+its inner nodes written out, RDEN rose at
 the same time (301 against 302 ps after the clock), but RWL1 crossed half supply 67 ps late and
 took 196 against 137 ps from 50 to 90%. The stack's gates do not draw their full-inversion charge
 while their sources float, so row 1 is now loaded by its 16 extracted cells storing 1 with RBL at
@@ -708,12 +709,14 @@ again and the rise term refused a wordline that "has not settled". The term now 
 waveform from the clock edge to the wordline's peak.
 
 The bitline run integrated the step's current with ``meas integ`` on 5 ps steps, which took 57 s
-at ss on the extracted array. With the step left to the truncation error the same measure read
+at ss on the extracted array (the model bench's own deck, rerun by hand on its own, as the next
+two figures). With the step left to the truncation error the same measure read
 11.60 fC against 10.76 fC, 8% high, so the charge is now integrated by a current-controlled source
 on a 1 pF meter, whose node the truncation error controls: 10.763 fC in 11.6 s.
 
 The model is 3.5 to 5.5% fast at every corner (ss the largest). Two parts of the shortfall were
-measured at tt on the extracted array's column 0 with its precharge and sense stage. With RWL
+measured at tt on the extracted array's column 0 with its precharge and sense stage, in decks
+run by hand from the model bench's bitline deck. With RWL
 stepped in 20 ps, RBL reached the trip level 193 ps after RWL's half-supply point against the
 170 ps that C ΔV / I gives, and DOUT followed 314 ps after the trip, where the sense stage alone
 on a linear ramp at I_read / C_RBL takes 292 ps. The slope at the trip behind the drawn column is
